@@ -1,0 +1,45 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import template, verilog
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="stiltra")
+    commands = parser.add_subparsers(dest="command", required=True)
+    tcl = commands.add_parser("template-tcl", help="write a template as Tcl variables")
+    tcl.add_argument("toml")
+    tcl.add_argument("-o", "--out", required=True)
+    model = commands.add_parser("verilog", help="write a cell's functional Verilog model")
+    model.add_argument("cell")
+    model.add_argument("--functions", required=True)
+    model.add_argument("--netlist", required=True)
+    model.add_argument("-o", "--out", required=True)
+    args = parser.parse_args(argv)
+
+    if args.command == "template-tcl":
+        try:
+            loaded = template.load(args.toml)
+        except template.TemplateError as error:
+            print(f"stiltra: {error}", file=sys.stderr)
+            return 1
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(template.tcl_lines(loaded)) + "\n")
+    if args.command == "verilog":
+        try:
+            functions = verilog.load_functions(args.functions, args.cell)
+            ports = verilog.subckt_ports(args.netlist, args.cell)
+            text = verilog.model(args.cell, ports, functions)
+        except (verilog.ModelError, FileNotFoundError) as error:
+            print(f"stiltra: {error}", file=sys.stderr)
+            return 1
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

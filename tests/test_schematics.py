@@ -1,0 +1,102 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "schematics" / "netlist.sh"
+SOURCES = ROOT / "schematics" / "sc8"
+
+SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
+CELLS = {
+    "stiltra_sc8__inv_1": (["A", *SUPPLIES, "Y"], 2),
+    "stiltra_sc8__tap_1": (["VGND", "VPWR"], 0),
+    "stiltra_sc8__fa28_1": (["A", "B", "CIN", *SUPPLIES, "COUT", "SUM"], 28),
+}
+
+# fa28 columns in layout order: gate, N diffusion nets, P diffusion nets
+FA28_COLUMNS = """
+cn  COUT VGND COUT VPWR
+B   VGND n1   VPWR p1
+A   n1   cn   p1   cn
+CIN cn   n2   cn   p2
+A   n2   VGND p2   VPWR
+B   VGND n2   VPWR p2
+A   VGND n3   VPWR p3
+B   n3   VGND p3   VPWR
+CIN VGND n3   VPWR p3
+cn  n3   sn   p3   sn
+CIN sn   n4   sn   p4
+B   n4   n5   p4   p5
+A   n5   VGND p5   VPWR
+sn  VGND SUM  VPWR SUM
+"""
+
+
+def run_netlist(schematic, output):
+    return subprocess.run([str(SCRIPT), str(schematic), str(output)],
+                          capture_output=True, text=True)
+
+
+def read_subcircuit(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    header = next(line.split() for line in lines if line.lower().startswith(".subckt"))
+    devices = {}
+    # xschem writes each kit device as a subcircuit call, XMN1 for MN1
+    for line in lines:
+        if line.startswith("X"):
+            words = line.split()
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            devices[words[0][1:]] = (words[1:5], words[5], params)
+    return header[1], header[2:], devices
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("schematic")
+    found = {}
+    for name in CELLS:
+        result = run_netlist(SOURCES / f"{name}.sch", folder / f"{name}.spice")
+        assert result.returncode == 0, result.stderr
+        found[name] = read_subcircuit(folder / f"{name}.spice")
+    return found
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_subcircuit_ports_and_devices(netlists, name):
+    ports, count = CELLS[name]
+    cell, found_ports, devices = netlists[name]
+    assert cell == name
+    assert found_ports == ports
+    assert len(devices) == count
+
+
+def test_fa28_widths_and_nets(netlists):
+    _, _, devices = netlists["stiltra_sc8__fa28_1"]
+    for column, row in enumerate(FA28_COLUMNS.split("\n")[1:-1], start=1):
+        gate, n_one, n_two, p_one, p_two = row.split()
+        output_stage = column in (1, 14)
+        for kind, pair, body, model, width in (
+                ("MN", {n_one, n_two}, "VNB", "sky130_fd_pr__nfet_01v8",
+                 0.65 if output_stage else 0.42),
+                ("MP", {p_one, p_two}, "VPB", "sky130_fd_pr__pfet_01v8_hvt",
+                 1.00 if output_stage else 0.63)):
+            (drain, found_gate, source, found_body), found_model, params = devices[f"{kind}{column}"]
+            assert (found_gate, {drain, source}, found_body, found_model) == (gate, pair, body, model)
+            assert float(params["W"]) == pytest.approx(width)
+            assert float(params["L"]) == pytest.approx(0.15)
+            assert (params["nf"], params["m"]) == ("1", "1")
+
+
+def test_missing_schematic_fails(tmp_path):
+    output = tmp_path / "stiltra_sc8__nothing_1.spice"
+    # A netlist from an earlier run must not survive a failed one.
+    output.write_text(".subckt stiltra_sc8__nothing_1 A\n.ends\n")
+    result = run_netlist(SOURCES / "stiltra_sc8__nothing_1.sch", output)
+    assert result.returncode != 0
+    assert not output.exists()
