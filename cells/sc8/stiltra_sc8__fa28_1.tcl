@@ -1,0 +1,213 @@
+draw::begin stiltra_sc8__fa28_1 18
+draw::rails
+draw::bands
+
+# Columns, left to right. Each gate has its net, the row of its poly
+# contact and the met1 track of its net. Regions are the diffusion widths
+# between gates; a region that carries a net from the N band to the P band
+# through the gap is wider, so that the li1 of its neighbours' gate
+# contacts keeps clear of it.
+set gates {
+    {cn   band T2 0}
+    {B    low  T3 0}
+    {A    high T1 -0.08}
+    {CIN  low  T4 0}
+    {A    high T1 0}
+    {B    low  T3 0}
+    {A    low  T1 0}
+    {B    high T3 0}
+    {CIN  low  T4 0}
+    {cn   high T2 -0.09}
+    {CIN  low  T4 0}
+    {B    high T3 0}
+    {A    low  T1 0}
+    {sn   band T2 0}
+}
+set start 0.16
+set ends 0.41
+set chain_end 0.285
+set regions {0.465 0.27 0.53 0.28 0.28 break 0.28 0.28 0.28 0.53 0.27 0.27 0.465}
+
+set length $template::devices_length
+set x [expr {$start + $ends}]
+set left {}
+set index 0
+foreach width [concat {0} $regions] {
+    if {$width eq "break"} {
+        set x [expr {$x + $length + 2 * $chain_end + 0.27}]
+        set chain2_start [expr {$x - $chain_end}]
+        set chain1_end [expr {$chain2_start - 0.27}]
+        lappend left $x
+        continue
+    }
+    if {$index > 0} {
+        set x [expr {$x + $length + $width}]
+    }
+    lappend left $x
+    incr index
+}
+proc gate_left {i} { return [lindex $::left [expr {$i - 1}]] }
+proc gate_right {i} { return [expr {[gate_left $i] + $::template::devices_length}] }
+proc gate_centre {i} { return [expr {[gate_left $i] + $::template::devices_length / 2.0}] }
+set chain2_end [expr {[gate_right 14] + $ends}]
+
+# Bands
+set nb $template::ndiff_bottom
+set n_inner [expr {$nb + 0.42}]
+set n_outer [expr {$nb + 0.65}]
+set pt $template::pdiff_top
+set p_inner [expr {$pt - 0.63}]
+set p_outer [expr {$pt - 1.00}]
+# An output device's diffusion reaches 0.265 beyond its gate on the inner
+# side: the contact and its enclosure.
+set outer_reach 0.265
+
+# Diffusion chains, with the output devices' wider parts at the cell ends
+set chain1_start $start
+foreach {from to} [list $chain1_start $chain1_end $chain2_start $chain2_end] {
+    draw::rect ndiff $from $nb $to $n_inner
+    draw::rect pdiff $from $p_inner $to $pt
+}
+set cout_to [expr {[gate_right 1] + $outer_reach}]
+set sum_from [expr {[gate_left 14] - $outer_reach}]
+draw::rect ndiff $chain1_start $nb $cout_to $n_outer
+draw::rect pdiff $chain1_start $p_outer $cout_to $pt
+draw::rect ndiff $sum_from $nb $chain2_end $n_outer
+draw::rect pdiff $sum_from $p_outer $chain2_end $pt
+
+# Devices and gate poly
+for {set i 1} {$i <= 14} {incr i} {
+    set gl [gate_left $i]
+    set gr [gate_right $i]
+    if {$i == 1 || $i == 14} {
+        set ntop $n_outer
+        set pbot $p_outer
+    } else {
+        set ntop $n_inner
+        set pbot $p_inner
+    }
+    draw::device n $gl $nb $gr $ntop
+    draw::device p $gl $pbot $gr $pt
+    draw::rect poly $gl [expr {$nb - 0.13}] $gr $nb
+    draw::rect poly $gl $ntop $gr $pbot
+    draw::rect poly $gl $pt $gr [expr {$pt + 0.13}]
+}
+
+# Gate contact rows and met1 tracks
+array set row {low 0.945 high 1.515 band 1.16}
+array set track {T0 0.495 T1 0.865 T2 1.19 T3 1.515 T4 1.84 T5 2.225}
+
+# Gate contacts, each with a li1 strip up or down to its track. Where two
+# vias on neighbouring tracks would come too close, the via moves sideways
+# on a widened piece of the strip.
+set vias {}
+for {set i 1} {$i <= 14} {incr i} {
+    lassign [lindex $gates [expr {$i - 1}]] net level bus shift
+    set xc [gate_centre $i]
+    set yc $row($level)
+    draw::rect poly [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
+    draw::square polycont $xc $yc
+    set yt $track($bus)
+    set low [expr {min($yc - 0.165, $yt - 0.085)}]
+    set high [expr {max($yc + 0.165, $yt + 0.085)}]
+    draw::rect locali [expr {$xc - 0.085}] $low [expr {$xc + 0.085}] $high
+    set xv [expr {$xc + $shift}]
+    draw::rect locali [expr {min($xc, $xv) - 0.085}] [expr {$yt - 0.085}] [expr {max($xc, $xv) + 0.085}] [expr {$yt + 0.085}]
+    lappend vias $net $bus $xv
+}
+
+# Region contacts
+proc region_centre {a b} { return [expr {($a + $b) / 2.0}] }
+set contact_low 0.36
+set p_contact_low 2.175
+
+# COUT and SUM: contacts on both bands joined through the gap
+foreach {xc} [list [expr {[gate_left 1] - 0.265}] [expr {[gate_right 14] + 0.265}]] {
+    draw::signal_contacts ndiffc $xc $nb [expr {$n_outer - 0.04}]
+    draw::signal_contacts pdiffc $xc [expr {$p_outer + 0.04}] $pt
+    draw::rect locali [expr {$xc - 0.085}] 0.255 [expr {$xc + 0.085}] 2.465
+}
+set cout_x [expr {[gate_left 1] - 0.265}]
+set sum_x [expr {[gate_right 14] + 0.265}]
+
+# Rail contacts beside the output devices
+foreach xc [list [expr {[gate_right 1] + 0.14}] [expr {[gate_left 14] - 0.14}]] {
+    draw::square ndiffc $xc 0.39
+    draw::rect locali [expr {$xc - 0.085}] 0 [expr {$xc + 0.085}] 0.555
+    draw::square pdiffc $xc 2.355
+    draw::square pdiffc $xc 2.015
+    draw::rect locali [expr {$xc - 0.085}] 1.85 [expr {$xc + 0.085}] 2.72
+}
+
+# Inner regions: name and centre
+set inner [list \
+    cn  [region_centre [gate_right 3] [gate_left 4]] \
+    n2  [region_centre [gate_right 4] [gate_left 5]] \
+    gnd [region_centre [gate_right 5] [gate_left 6]] \
+    n2  [expr {[gate_right 6] + 0.14}] \
+    gnd [expr {[gate_left 7] - 0.14}] \
+    n3  [region_centre [gate_right 7] [gate_left 8]] \
+    gnd [region_centre [gate_right 8] [gate_left 9]] \
+    n3  [region_centre [gate_right 9] [gate_left 10]] \
+    sn  [region_centre [gate_right 10] [gate_left 11]] \
+]
+set ny [expr {$contact_low + 0.085}]
+set py [expr {$p_contact_low + 0.085}]
+foreach {net xc} $inner {
+    draw::square ndiffc $xc $ny
+    draw::square pdiffc $xc $py
+    set x1 [expr {$xc - 0.085}]
+    set x2 [expr {$xc + 0.085}]
+    switch $net {
+        gnd {
+            draw::rect locali $x1 0 $x2 [expr {$ny + 0.165}]
+            draw::rect locali $x1 [expr {$py - 0.165}] $x2 2.72
+        }
+        cn - sn {
+            draw::rect locali $x1 [expr {$ny - 0.165}] $x2 [expr {$py + 0.165}]
+            lappend vias $net T2 $xc
+        }
+        default {
+            draw::rect locali $x1 [expr {$ny - 0.165}] $x2 [expr {$ny + 0.165}]
+            draw::rect locali $x1 [expr {$py - 0.165}] $x2 [expr {$py + 0.165}]
+            lappend vias $net T0 $xc
+            lappend vias [string map {n p} $net] T5 $xc
+        }
+    }
+}
+
+# Met1: a via on each strip, and one line for each net on its track
+array unset span
+foreach {net bus xc} $vias {
+    draw::square viali $xc $track($bus)
+    set key $net,$bus
+    if {[info exists span($key)]} {
+        lassign $span($key) a b
+        set span($key) [list [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
+    } else {
+        set span($key) [list $xc $xc]
+    }
+}
+foreach key [array names span] {
+    lassign [split $key ,] net bus
+    lassign $span($key) a b
+    set yt $track($bus)
+    draw::rect metal1 [expr {$a - 0.145}] [expr {$yt - 0.07}] [expr {$b + 0.145}] [expr {$yt + 0.07}]
+}
+foreach {net bus xc} $vias {
+    set yt $track($bus)
+    draw::rect metal1 [expr {$xc - 0.145}] [expr {$yt - 0.115}] [expr {$xc + 0.145}] [expr {$yt + 0.115}]
+}
+
+# Nitride over the two gate contact rows, clear of the output devices' gates
+draw::hint NPC [expr {[gate_left 2] - 0.16}] [expr {$row(low) - 0.185}] \
+    [expr {[gate_right 13] + 0.16}] [expr {$row(high) + 0.185}]
+
+# Ports
+draw::label_port A locali [gate_centre 13] $track(T1) 1 signal input
+draw::label_port B locali [gate_centre 12] 1.53 2 signal input
+draw::label_port CIN locali [gate_centre 11] 1.19 3 signal input
+draw::supply_ports 4
+draw::label_port COUT locali $cout_x 1.19 8 signal output
+draw::label_port SUM locali $sum_x 1.19 9 signal output
+draw::finish $::env(OUT)

@@ -1,0 +1,2 @@
+[stiltra_case__inv
+Y = "!A"

@@ -1,0 +1,146 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from stiltra.template import TemplateError, load
+
+ROOT = Path(__file__).resolve().parent.parent
+SC8 = ROOT / "templates" / "sc8.toml"
+CASES = ROOT / "tests" / "cases" / "templates"
+
+
+def edited(tmp_path, *changes):
+    """The sc8 template with whole lines swapped, written to tmp_path."""
+    lines = SC8.read_text().splitlines()
+    for old, new in changes:
+        assert lines.count(old) == 1, f"{old!r} is not one line of {SC8.name}"
+        lines[lines.index(old)] = new
+    path = tmp_path / "sc8.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# committed template
+
+def test_sc8_matches_plan():
+    sc8 = load(SC8)
+    assert sc8.name == "sc8" and sc8["kit"] == "sky130A"
+    assert sc8["row.height"] == 2.72 and sc8["row.tracks"] == 8
+    assert (sc8["site.name"], sc8["site.width"]) == ("unithd", 0.46)
+    assert sc8["rails.met1_width"] == 0.48
+    assert (sc8["nwell.bottom"], sc8["nwell.top"]) == (1.305, 2.91)
+    assert (sc8["ndiff.bottom"], sc8["ndiff.max_finger"]) == (0.235, 0.65)
+    assert (sc8["pdiff.top"], sc8["pdiff.max_finger"]) == (2.485, 1.00)
+    assert sc8["bands.gap"] == 0.60
+    assert sc8["pins.layer"] == "li1"
+    assert [sc8[f"pins.{key}"] for key in ("x_first", "x_pitch", "y_first", "y_pitch")] \
+        == [0.23, 0.46, 0.17, 0.34]
+
+
+def test_units_are_whole_grid_steps():
+    sc8 = load(SC8)
+    assert sc8.units("row.height") == 544
+    assert sc8.units("site.width") == 92
+    assert sc8.units("nwell.bottom") == 261
+    assert all(isinstance(sc8.units(key), int) for key in ("row.height", "pins.y_pitch"))
+
+
+# schema
+
+def test_missing_key_is_named(tmp_path):
+    with pytest.raises(TemplateError, match=r"row\.tracks: missing"):
+        load(edited(tmp_path, ("tracks = 8", "")))
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("met1_width = 0.48", 'met1_width = "0.48"', "rails.met1_width"),
+    ("tracks = 8", "tracks = 8.0", "row.tracks"),
+    ('layer = "li1"', "layer = 1", "pins.layer"),
+    ("nsdm = [-0.19, 1.015]", "nsdm = [1.015, -0.19]", "implant.nsdm"),
+    ("hvtp = [1.25, 2.72]", "hvtp = [1.25]", "implant.hvtp"),
+    ("npc = [0.975, 1.345]", 'npc = [0.975, "1.345"]', "implant.npc"),
+    pytest.param("gds = [81, 4]", "gds = [81, true]", "areaid.gds", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: a TOML boolean passes as a whole number in a list")),
+])
+def test_garbled_value_is_named(tmp_path, old, new, key):
+    with pytest.raises(TemplateError, match=key.replace(".", r"\.")):
+        load(edited(tmp_path, (old, new)))
+
+
+def test_off_grid_value_is_named(tmp_path):
+    with pytest.raises(TemplateError, match=r"ndiff\.bottom = 0\.2351 is off the 0\.005 um"):
+        load(edited(tmp_path, ("bottom = 0.235", "bottom = 0.2351")))
+
+
+def test_next_grid_step_loads(tmp_path):
+    # Shorten the finger by the same step so that the band gap stays 0.60.
+    sc8 = load(edited(tmp_path, ("bottom = 0.235", "bottom = 0.24"),
+                      ("max_finger = 0.65", "max_finger = 0.645")))
+    assert sc8.units("ndiff.bottom") == 48
+
+
+def test_unknown_key_is_named(tmp_path):
+    with pytest.raises(TemplateError, match=r"row\.lanes: unknown key"):
+        load(edited(tmp_path, ("tracks = 8", "tracks = 8\nlanes = 8")))
+
+
+def test_not_toml():
+    with pytest.raises(TemplateError, match="not readable as TOML"):
+        load(CASES / "not_toml.toml")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(TemplateError, match="no such template"):
+        load(tmp_path / "sc8.toml")
+
+
+# kit
+
+def test_unknown_kit(tmp_path):
+    with pytest.raises(TemplateError, match="kit 'nokit' is not installed"):
+        load(edited(tmp_path, ('kit = "sky130A"', 'kit = "nokit"')))
+
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(TemplateError, match="PDK_ROOT is not set"):
+        load(SC8)
+
+
+# bands
+
+@pytest.mark.parametrize("old, new, message", [
+    ("gap = 0.6", "gap = 0.65", r"bands\.gap = 0\.65 but the diffusion bands leave 0\.600"),
+    ("top = 2.485", "top = 2.49", r"bands\.gap = 0\.6 but the diffusion bands leave 0\.605"),
+    ("tracks = 8", "tracks = 9", r"row\.height is not row\.tracks times row\.track_pitch"),
+])
+def test_bands_disagree(tmp_path, old, new, message):
+    with pytest.raises(TemplateError, match=message):
+        load(edited(tmp_path, (old, new)))
+
+
+# template-tcl command
+
+def template_tcl(source, out):
+    return subprocess.run([sys.executable, "-m", "stiltra", "template-tcl", str(source), "-o", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_template_tcl_writes_header(tmp_path):
+    out = tmp_path / "tcl" / "sc8.tcl"
+    run = template_tcl(SC8, out)
+    assert run.returncode == 0, run.stderr
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("# Generated by stiltra.template")
+    assert "set template::row_height 2.72" in lines
+    assert "set template::areaid_gds {81 4}" in lines
+
+
+def test_template_tcl_refuses_broken_template(tmp_path):
+    out = tmp_path / "sc8.tcl"
+    run = template_tcl(CASES / "not_toml.toml", out)
+    assert run.returncode != 0
+    assert "stiltra:" in run.stderr and "not readable as TOML" in run.stderr
+    assert not out.exists()

@@ -1,0 +1,151 @@
+import itertools
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from stiltra.verilog import SUPPLIES, ModelError, load_functions, model, subckt_ports, to_verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "verilog"
+NETLIST = CASES / "adder.spice"
+FUNCTIONS = CASES / "functions.toml"
+ADDER = "stiltra_case__adder"
+ADDER_PORTS = ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
+INPUTS = ["A", "B", "CIN"]
+
+
+def compile_model(path, *flags):
+    return subprocess.run(["iverilog", "-o", os.devnull, *flags, str(path)],
+                          capture_output=True, text=True)
+
+
+def simulate(tmp_path, cell, ports, functions):
+    """Each input vector of the model, applied in counting order, with the outputs it gives."""
+    outputs = [p for p in ports if p in functions]
+    inputs = [p for p in ports if p not in functions and p not in SUPPLIES]
+    source = tmp_path / f"{cell}.v"
+    source.write_text(model(cell, ports, functions))
+    bench = tmp_path / "bench.v"
+    connections = ", ".join(f".{p}({p})" for p in inputs + outputs)
+    bench.write_text("\n".join([
+        "module bench;",
+        f"    reg {', '.join(inputs)};",
+        f"    wire {', '.join(outputs)};",
+        "    integer vector;",
+        f"    {cell} device ({connections});",
+        "    initial for (vector = 0; vector < %d; vector = vector + 1) begin" % 2 ** len(inputs),
+        f"        {{{', '.join(inputs)}}} = vector;",
+        f'        #1 $display("%b %b", {{{", ".join(inputs)}}}, {{{", ".join(outputs)}}});',
+        "    end",
+        "endmodule",
+        "",
+    ]))
+    binary = tmp_path / "bench.vvp"
+    build = subprocess.run(["iverilog", "-o", str(binary), str(source), str(bench)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    table = {}
+    for line in run.stdout.splitlines():
+        given, got = line.split()
+        table[tuple(map(int, given))] = tuple(map(int, got))
+    assert len(table) == 2 ** len(inputs), run.stdout
+    return table
+
+
+# subckt ports
+
+def test_ports_follow_continuation_lines():
+    assert subckt_ports(NETLIST, ADDER) == ADDER_PORTS
+    assert subckt_ports(NETLIST, "stiltra_case__inv") == ["A", *SUPPLIES, "Y"]
+
+
+def test_missing_subckt():
+    with pytest.raises(ModelError, match="no .subckt stiltra_case__nand2"):
+        subckt_ports(NETLIST, "stiltra_case__nand2")
+
+
+# function translation
+
+@pytest.mark.parametrize("function, expected", [
+    ("!A", "~A"),
+    ("A&B", "A & B"),
+    ("A | B", "A | B"),
+    ("A^B^CIN", "A ^ B ^ CIN"),
+    ("!(A|B)&CIN", "~(A | B) & CIN"),
+    ("(A&B) | (CIN&(A^B))", "(A & B) | (CIN & (A ^ B))"),
+])
+def test_translation(function, expected):
+    assert to_verilog(function, INPUTS) == expected
+
+
+@pytest.mark.parametrize("function, message", [
+    ("A&D", "names D, which is no input"),
+    ("((A&B)", "unbalanced parentheses"),
+    ("(A&B))", "unbalanced parentheses"),
+    (")A(", "unbalanced parentheses"),
+    ("", "empty function"),
+    ("   ", "empty function"),
+    ("A+B", "can't read"),
+    ("A&B;", "can't read"),
+    pytest.param("A B", None, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: two names side by side, Liberty's AND by a space, come out joined as AB"))),
+])
+def test_translation_refuses(function, message):
+    with pytest.raises(ModelError, match=message):
+        to_verilog(function, INPUTS)
+
+
+# models
+
+def test_model_compiles(tmp_path):
+    source = tmp_path / f"{ADDER}.v"
+    source.write_text(model(ADDER, ADDER_PORTS, load_functions(FUNCTIONS, ADDER)))
+    for flags in ([], ["-DUSE_POWER_PINS"]):
+        run = compile_model(source, *flags)
+        assert run.returncode == 0, run.stderr
+
+
+def test_full_adder_simulates(tmp_path):
+    table = simulate(tmp_path, ADDER, ADDER_PORTS, load_functions(FUNCTIONS, ADDER))
+    for a, b, carry in itertools.product((0, 1), repeat=3):
+        total = a + b + carry
+        assert table[a, b, carry] == (total // 2, total % 2), (a, b, carry)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: Liberty binds ^ tighter than &, Verilog the other way, and to_verilog adds no parentheses"))
+def test_liberty_precedence_kept(tmp_path):
+    table = simulate(tmp_path, "stiltra_case__mix", ["A", "B", "CIN", "Y"], {"Y": "A&B^CIN"})
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        assert table[a, b, c] == (a & (b ^ c),), (a, b, c)
+
+
+def test_function_for_no_port():
+    with pytest.raises(ModelError, match=r"functions for \['Z'\], which are no ports"):
+        model(ADDER, ADDER_PORTS, {"SUM": "A^B^CIN", "Z": "A"})
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: a function that is not a string ends in AttributeError, which the command does not catch"))
+def test_function_not_text():
+    with pytest.raises(ModelError):
+        model(ADDER, ADDER_PORTS, {"SUM": 1})
+
+
+# function table
+
+def test_load_functions():
+    assert load_functions(FUNCTIONS, "stiltra_case__inv") == {"Y": "!A"}
+
+
+@pytest.mark.parametrize("path, cell, message", [
+    (CASES / "absent.toml", ADDER, "no such file"),
+    (CASES / "garbled.toml", ADDER, "not readable as TOML"),
+    (FUNCTIONS, "stiltra_case__nand2", "no entry for stiltra_case__nand2"),
+])
+def test_load_functions_refuses(path, cell, message):
+    with pytest.raises(ModelError, match=message):
+        load_functions(path, cell)
