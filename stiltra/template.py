@@ -92,7 +92,8 @@ def _check_kind(where, value, kind):
         if isinstance(value, bool) or not isinstance(value, int):
             raise TemplateError(f"{where}: expected a whole number, found {value!r}")
     elif kind is list:
-        if not isinstance(value, list) or not all(isinstance(v, int) for v in value):
+        if not isinstance(value, list) or not all(
+                isinstance(v, int) and not isinstance(v, bool) for v in value):
             raise TemplateError(f"{where}: expected a list of whole numbers, found {value!r}")
     elif kind == "span":
         if (not isinstance(value, list) or len(value) != 2

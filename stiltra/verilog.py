@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()*+']))")
 
 
 class ModelError(ValueError):
@@ -25,34 +25,122 @@ def subckt_ports(netlist, cell):
     raise ModelError(f"{netlist}: no .subckt {cell}")
 
 
-def to_verilog(function, inputs):
-    """Liberty function syntax to a Verilog expression, checking every name."""
-    out = []
-    depth = 0
-    position = 0
+def _tokens(function):
     text = function.strip()
     if not text:
         raise ModelError("empty function")
+    tokens = []
+    position = 0
     while position < len(text):
         match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            raise ModelError(f"can't read {function!r} at {text[position:]!r}")
+        if not match:
+            raise ModelError(f"can't read {function!r} at {text[position:].strip()!r}")
         name, operator = match.groups()
-        if name:
-            if name not in inputs:
-                raise ModelError(f"{function!r} names {name}, which is no input")
-            out.append(name)
-        elif operator == "!":
-            out.append("~")
-        else:
-            depth += {"(": 1, ")": -1}.get(operator, 0)
-            if depth < 0:
-                raise ModelError(f"unbalanced parentheses in {function!r}")
-            out.append(f" {operator} " if operator in "&|^" else operator)
+        tokens.append(("name", name) if name else ("op", operator))
         position = match.end()
-    if depth:
-        raise ModelError(f"unbalanced parentheses in {function!r}")
-    return "".join(out)
+        while position < len(text) and text[position].isspace():
+            position += 1
+    return tokens
+
+
+class _Parser:
+    """Liberty's function grammar: | and + lowest, then & * or a space, then ^,
+    then ! before and ' after an operand."""
+
+    def __init__(self, function, inputs):
+        self.function = function
+        self.inputs = inputs
+        self.tokens = _tokens(function)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        tree = self.either()
+        if self.position != len(self.tokens):
+            kind, value = self.peek()
+            if value == ")":
+                raise ModelError(f"unbalanced parentheses in {self.function!r}")
+            raise ModelError(f"can't read {self.function!r} at {value!r}")
+        return tree
+
+    def either(self):
+        terms = [self.both()]
+        while self.peek() in (("op", "|"), ("op", "+")):
+            self.take()
+            terms.append(self.both())
+        return terms[0] if len(terms) == 1 else ("|", terms)
+
+    def both(self):
+        terms = [self.exclusive()]
+        while True:
+            kind, value = self.peek()
+            if (kind, value) in (("op", "&"), ("op", "*")):
+                self.take()
+            elif not (kind == "name" or (kind, value) in (("op", "!"), ("op", "("))):
+                break
+            terms.append(self.exclusive())
+        return terms[0] if len(terms) == 1 else ("&", terms)
+
+    def exclusive(self):
+        terms = [self.unary()]
+        while self.peek() == ("op", "^"):
+            self.take()
+            terms.append(self.unary())
+        return terms[0] if len(terms) == 1 else ("^", terms)
+
+    def unary(self):
+        if self.peek() == ("op", "!"):
+            self.take()
+            return ("~", self.unary())
+        node = self.operand()
+        while self.peek() == ("op", "'"):
+            self.take()
+            node = ("~", node)
+        return node
+
+    def operand(self):
+        kind, value = self.take()
+        if kind == "name":
+            if value not in self.inputs:
+                raise ModelError(f"{self.function!r} names {value}, which is no input")
+            return value
+        if value == "(":
+            node = self.either()
+            if self.take() != ("op", ")"):
+                raise ModelError(f"unbalanced parentheses in {self.function!r}")
+            return ("()", node)
+        if value == ")":
+            raise ModelError(f"unbalanced parentheses in {self.function!r}")
+        raise ModelError(f"can't read {self.function!r}: an operand is missing")
+
+
+def _emit(node, parent=None):
+    if isinstance(node, str):
+        return node
+    operator, inner = node
+    if operator == "()":
+        return _emit(inner, parent)
+    if operator == "~":
+        text = _emit(inner, "~")
+        return f"~{text}"
+    text = f" {operator} ".join(_emit(term, operator) for term in inner)
+    # Verilog binds & before ^, Liberty the other way, so every mixed
+    # operand gets its own parentheses.
+    return text if parent is None else f"({text})"
+
+
+def to_verilog(function, inputs):
+    """Liberty function syntax to a Verilog expression, checking every name."""
+    if not isinstance(function, str):
+        raise ModelError(f"the function {function!r} is not text")
+    return _emit(_Parser(function, inputs).parse())
 
 
 def model(cell, ports, functions):

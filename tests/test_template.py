@@ -61,8 +61,7 @@ def test_missing_key_is_named(tmp_path):
     ("nsdm = [-0.19, 1.015]", "nsdm = [1.015, -0.19]", "implant.nsdm"),
     ("hvtp = [1.25, 2.72]", "hvtp = [1.25]", "implant.hvtp"),
     ("npc = [0.975, 1.345]", 'npc = [0.975, "1.345"]', "implant.npc"),
-    pytest.param("gds = [81, 4]", "gds = [81, true]", "areaid.gds", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: a TOML boolean passes as a whole number in a list")),
+    ("gds = [81, 4]", "gds = [81, true]", "areaid.gds"),
 ])
 def test_garbled_value_is_named(tmp_path, old, new, key):
     with pytest.raises(TemplateError, match=key.replace(".", r"\.")):

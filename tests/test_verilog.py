@@ -76,6 +76,9 @@ def test_missing_subckt():
     ("A^B^CIN", "A ^ B ^ CIN"),
     ("!(A|B)&CIN", "~(A | B) & CIN"),
     ("(A&B) | (CIN&(A^B))", "(A & B) | (CIN & (A ^ B))"),
+    ("A B", "A & B"),
+    ("A+B*CIN", "A | (B & CIN)"),
+    ("A'", "~A"),
 ])
 def test_translation(function, expected):
     assert to_verilog(function, INPUTS) == expected
@@ -88,10 +91,9 @@ def test_translation(function, expected):
     (")A(", "unbalanced parentheses"),
     ("", "empty function"),
     ("   ", "empty function"),
-    ("A+B", "can't read"),
+    ("A%B", "can't read"),
+    ("A&", "an operand is missing"),
     ("A&B;", "can't read"),
-    pytest.param("A B", None, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: two names side by side, Liberty's AND by a space, come out joined as AB"))),
 ])
 def test_translation_refuses(function, message):
     with pytest.raises(ModelError, match=message):
@@ -115,8 +117,6 @@ def test_full_adder_simulates(tmp_path):
         assert table[a, b, carry] == (total // 2, total % 2), (a, b, carry)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: Liberty binds ^ tighter than &, Verilog the other way, and to_verilog adds no parentheses"))
 def test_liberty_precedence_kept(tmp_path):
     table = simulate(tmp_path, "stiltra_case__mix", ["A", "B", "CIN", "Y"], {"Y": "A&B^CIN"})
     for a, b, c in itertools.product((0, 1), repeat=3):
@@ -128,10 +128,8 @@ def test_function_for_no_port():
         model(ADDER, ADDER_PORTS, {"SUM": "A^B^CIN", "Z": "A"})
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: a function that is not a string ends in AttributeError, which the command does not catch"))
 def test_function_not_text():
-    with pytest.raises(ModelError):
+    with pytest.raises(ModelError, match="is not text"):
         model(ADDER, ADDER_PORTS, {"SUM": 1})
 
 

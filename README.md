@@ -1,0 +1,54 @@
+# Stiltra
+
+Stiltra is a standard-cell library for SKY130. We draw full adders by hand in the 2.72 um rows that abut sky130_fd_sc_hd (the sc8 template), and a Python retargeter moves them into a 16-track, 5.44 um template at doubled drive (sc16), keeping their diffusion sharing and pass-transistor structure. Every cell has to be clean in DRC and LVS, work after extraction from -40 to 125 C, abut its neighbours and route in a real block.
+
+The plan is in the architecture document and its design review. The project's record of that review is doc/design_review.rst, and the template numbers with their reasons are in doc/templates.rst.
+
+## What is built so far
+
+| cell | function | sites | area (um2) |
+|---|---|---|---|
+| stiltra_sc8__fa28_1 | 28-transistor mirror full adder with output inverters | 18 | 22.52 |
+| stiltra_sc8__inv_1 | inverter | 3 | 3.75 |
+| stiltra_sc8__tap_1 | well and substrate tap | 1 | 1.25 |
+
+The areas are those of the sign-off run that `.ci/run` makes (`signoff run signoff/sc8.toml`). Everything else of the plan is listed in signoff/pending with its reason.
+
+## Two commands
+
+On a fresh machine of the project's kind (Debian with the open tools and $PDK_ROOT holding sky130A):
+
+```
+make          # draws every cell in Magic, netlists the schematics, writes LEF and Verilog under build/
+make test     # the Python tests, every cell and view again, then signoff run signoff/sc8.toml
+```
+
+`.ci/run` does what CI does: it makes a virtual environment with numpy, networkx, ortools and pytest, and calls `make test` with it. `make views` copies the small views (LEF, Verilog) from build/ to their committed places for a commit.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic | drawing (cells/sc8/*.tcl), GDS and LEF |
+| xschem | schematic netlists, with lvs_netlist set |
+| ngspice | simulation benches |
+| Python 3.11 | the stiltra package and its tests |
+| signoff | the project's sign-off |
+
+The project needs the sign-off command `signoff` on the PATH. It judges what the build made: DRC, LVS, extraction, LEF, originality, abutment, logic, the rebuilt views and the goals. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
+
+Every package that the plan names is served by PyPI, so none stands in for another.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| templates/ | sc8.toml, the template numbers that every tool reads |
+| cells/ | the Magic drawing procedures and cells/sc8/*.tcl, one script a cell |
+| schematics/ | xschem schematics and symbols, and the netlist script |
+| stiltra/ | the Python package: template loader and Verilog model writer |
+| lef/, verilog/ | committed views, rebuilt and compared in every sign-off |
+| signoff/ | the configuration, the locked limits and the pending list |
+| bench/ | ngspice benches |
+| doc/ | templates.rst, design_review.rst |
+| tests/ | pytest, with cases/ for the tests' own inputs |
