@@ -5,6 +5,9 @@ Stiltra cold corner, fa28 schematic carry and sum delays and static levels at 1.
 .include stiltra_sc8__fa28_1.spice
 .option seed=1
 
+* The schematic netlist gives no diffusion areas, so junction capacitance is missing inside the cell.
+* Read these delays as a comparison between corners, not as the cell's timing.
+
 vdd vpwr 0 1.8
 
 * CIN to COUT with A=1 B=0

@@ -54,6 +54,7 @@ xlast last_in last_out vpwr 0 tgate
 xlast_load last_out last_end vpwr 0 inverter
 
 .control
+* Thresholds at 10, 50 and 90%
 set low = 0.18
 set mid = 0.9
 set high = 1.62

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and every finding came with a
+failing case. This page keeps the project's own record of those findings: the
+case, how much it matters, what we changed, and which test or run now covers
+it. A finding whose part is not built yet says so, and that part has its row
+in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A P chain VPWR, A, n1, B, n2, CIN with B doubled to 2.00 um and
+       folded into two fingers reads n1, B, n2, B, n1, so one diffusion
+       carries n1 and n2.
+     - breaks a requirement
+     - An odd finger count keeps both end nets. Inside a chain the
+       retargeter takes the next odd count that fits before it splits.
+     - Not covered yet: the retargeter is not written.
+   * - R2
+     - xschem with the kit's xschemrc writes .subckt and .ends as
+       comments, so LVS finds no subcircuit of the cell's name.
+     - blocks the mission
+     - Netlist with ``set lvs_netlist 1``. schematics/netlist.sh refuses a
+       netlist without a ``.subckt`` of the cell's name.
+     - tests/test_schematics.py checks the full cell name and the kit's
+       port order for every sc8 cell. The lvs check of
+       ``signoff run signoff/sc8.toml`` matches all three cells.
+   * - R3
+     - A 0.60 um rail leaves 0.08 um between the M1M2_PR pad on the
+       y = 0.51 track and the rail, an m1.2 error.
+     - breaks a requirement
+     - The rails are 0.48 um wide. sc8 uses the kit's 0.48 um rail, and
+       sc16 starts from it.
+     - Not covered yet: the DRC case of a via beside the sc16 rail waits
+       for the sc16 template.
+   * - R4
+     - Generators wrote LEF, Liberty and Verilog straight to the committed
+       paths, so 'rebuilt' compared each file with itself.
+     - breaks a requirement
+     - Every generator writes under build/, and ``make views`` copies the
+       views over for a commit.
+     - The two [[rebuilt]] entries of signoff/sc8.toml compare lef/sc8 and
+       verilog/sc8 with build/. They pass in the CI run.
+   * - R5
+     - With ``make -j2`` on a fresh clone, retarget could start before
+       xschem had written the netlist it matches against.
+     - breaks a requirement
+     - Every Makefile rule lists exactly what its step reads. The Verilog
+       model rule, for one, waits for the schematic netlist whose ports it
+       reads.
+     - CI's ``make`` on a fresh clone covers the rules that exist. The
+       retarget rule is not written yet.
+   * - R6
+     - The sc16 block had no inv_2 and no ha_2, and 'routed' needs every
+       row cell.
+     - breaks a requirement
+     - Each adder gets a half adder at bit 0, and the block generator fails
+       when a row cell is missing.
+     - Not covered yet: no block is built.
+   * - R7
+     - Every side state over a 5 by 5 grid took about 124 minutes on
+       2 cores for both templates.
+     - costs a budget
+     - One process per cell and corner, a side-state search at one point,
+       and a pool over the cores.
+     - Not covered yet: characterisation is not written. The CI time is
+       measured at each landing (doc/results/ci.md).
+   * - R8
+     - An hvt PFET passing a 0 stops at 0.885 V on a 1.2 V supply at
+       ss/-40 C, so a single-device fa14 misses the 10% swing bound.
+     - breaks a requirement
+     - A full-swing topology, simulated at every corner before drawing,
+       with pfet_01v8 pass devices where hvt cannot reach.
+     - Not covered yet: fa14 is not drawn, and its swing rows are pending.
+   * - R9
+     - The width bound counted the retargeter's own chain splits, so a
+       needless split never reached the miss list.
+     - breaks a requirement
+     - The bound comes from the folded devices alone.
+     - Not covered yet: the bound is not written.
+   * - R10
+     - With HOME empty xschem exits 1 with no netlist and no message.
+     - blocks the mission
+     - The Makefile exports HOME as a folder under build/ for every tool
+       call, netlist.sh gives each cell a HOME of its own, and a step
+       fails when its netlist is missing.
+     - CI runs with an empty HOME. tests/test_schematics.py shows that a
+       missing schematic fails the step and leaves no netlist.
+   * - R11
+     - A 1.87 um P budget folded every doubled drive-1 device, so fa28_2
+       came out near twice the kit's fa_2 in area.
+     - costs a budget
+     - The sc16 P budget is 2.00 um.
+     - Not covered yet: waits for the sc16 template and widths.md.
