@@ -1,32 +1,33 @@
-draw::begin stiltra_sc8__fa28_1 18
+draw::begin stiltra_sc8__fa28_1 16
 draw::rails
 draw::bands
 
 # Columns, left to right. Each gate has its net, the row of its poly
-# contact and the met1 track of its net. Regions are the diffusion widths
-# between gates; a region that carries a net from the N band to the P band
-# through the gap is wider, so that the li1 of its neighbours' gate
-# contacts keeps clear of it.
+# contact, the met1 track of its net and a sideways shift of its via, where
+# two vias on neighbouring tracks would otherwise come too close. Regions are
+# the diffusion widths between gates. No net crosses the gap between the
+# bands in li1, where the gate contacts' li1 fills it: COUT, SUM, cn and sn
+# cross in met1 near the cell ends, beyond the ends of the input buses.
 set gates {
-    {cn   band T2 0}
-    {B    low  T3 0}
-    {A    high T1 -0.08}
+    {cn   band T2 0.14}
+    {B    band T3 0.10}
+    {A    high T1 0}
     {CIN  low  T4 0}
     {A    high T1 0}
     {B    low  T3 0}
     {A    low  T1 0}
     {B    high T3 0}
     {CIN  low  T4 0}
-    {cn   high T2 -0.09}
+    {cn   high T2 0}
     {CIN  low  T4 0}
     {B    high T3 0}
-    {A    low  T1 0}
-    {sn   band T2 0}
+    {A    band T1 -0.10}
+    {sn   band T2 -0.14}
 }
-set start 0.16
-set ends 0.41
-set chain_end 0.285
-set regions {0.465 0.27 0.53 0.28 0.28 break 0.28 0.28 0.28 0.53 0.27 0.27 0.465}
+set start 0.18
+set ends 0.265
+set chain_end 0.265
+set regions {0.34 0.33 0.28 0.28 0.28 break 0.28 0.28 0.28 0.28 0.27 0.33 0.34}
 
 set length $template::devices_length
 set x [expr {$start + $ends}]
@@ -121,14 +122,19 @@ proc region_centre {a b} { return [expr {($a + $b) / 2.0}] }
 set contact_low 0.36
 set p_contact_low 2.175
 
-# COUT and SUM: contacts on both bands joined through the gap
-foreach {xc} [list [expr {[gate_left 1] - 0.265}] [expr {[gate_right 14] + 0.265}]] {
-    draw::signal_contacts ndiffc $xc $nb [expr {$n_outer - 0.04}]
-    draw::signal_contacts pdiffc $xc [expr {$p_outer + 0.04}] $pt
-    draw::rect locali [expr {$xc - 0.085}] 0.255 [expr {$xc + 0.085}] 2.465
+# COUT and SUM: a contact in each band, joined by a met1 strap between the
+# two outer tracks
+set cout_x [expr {[gate_left 1] - 0.14}]
+set sum_x [expr {[gate_right 14] + 0.14}]
+set outputs {}
+foreach {xc} [list $cout_x $sum_x] {
+    draw::square ndiffc $xc [expr {$contact_low + 0.085}]
+    draw::rect locali [expr {$xc - 0.085}] [expr {$contact_low - 0.08}] [expr {$xc + 0.085}] [expr {$contact_low + 0.25}]
+    draw::contacts pdiffc $xc 1.575 2.385
+    draw::rect locali [expr {$xc - 0.085}] 1.645 [expr {$xc + 0.085}] 2.315
+    lappend vias out_$xc T0 $xc out_$xc T5 $xc
+    draw::rect metal1 [expr {$xc - 0.07}] $track(T0) [expr {$xc + 0.07}] $track(T5)
 }
-set cout_x [expr {[gate_left 1] - 0.265}]
-set sum_x [expr {[gate_right 14] + 0.265}]
 
 # Rail contacts beside the output devices
 foreach xc [list [expr {[gate_right 1] + 0.14}] [expr {[gate_left 14] - 0.14}]] {
@@ -163,36 +169,47 @@ foreach {net xc} $inner {
             draw::rect locali $x1 0 $x2 [expr {$ny + 0.165}]
             draw::rect locali $x1 [expr {$py - 0.165}] $x2 2.72
         }
-        cn - sn {
-            draw::rect locali $x1 [expr {$ny - 0.165}] $x2 [expr {$py + 0.165}]
-            lappend vias $net T2 $xc
-        }
         default {
             draw::rect locali $x1 [expr {$ny - 0.165}] $x2 [expr {$ny + 0.165}]
             draw::rect locali $x1 [expr {$py - 0.165}] $x2 [expr {$py + 0.165}]
             lappend vias $net T0 $xc
-            lappend vias [string map {n p} $net] T5 $xc
+            lappend vias [string map {n2 p2 n3 p3} $net] T5 $xc
         }
     }
 }
 
-# Met1: a via on each strip, and one line for each net on its track
+# cn and sn cross between the bands on met1 straps beside the output
+# devices, where they meet their T0 and T5 lines and their gate's via on T2
+set reach {}
+foreach {net xc} [list cn [expr {[gate_centre 1] + 0.14}] sn [expr {[gate_centre 14] - 0.14}]] {
+    draw::rect metal1 [expr {$xc - 0.07}] $track(T0) [expr {$xc + 0.07}] $track(T5)
+    lappend reach $net T0 $xc $net T5 $xc
+}
+
+# Met1: a via on each strip, and one line for each net on its track. A line
+# ends 0.06 past its last via, or flush with the strap that it meets.
 array unset span
 foreach {net bus xc} $vias {
     draw::square viali $xc $track($bus)
-    set key $net,$bus
-    if {[info exists span($key)]} {
-        lassign $span($key) a b
-        set span($key) [list [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
-    } else {
-        set span($key) [list $xc $xc]
+}
+foreach {points reach_out} [list $vias 0.145 $reach 0.07] {
+    foreach {net bus xc} $points {
+        set low [expr {$xc - $reach_out}]
+        set high [expr {$xc + $reach_out}]
+        set key $net,$bus
+        if {[info exists span($key)]} {
+            lassign $span($key) a b
+            set span($key) [list [expr {min($a, $low)}] [expr {max($b, $high)}]]
+        } else {
+            set span($key) [list $low $high]
+        }
     }
 }
 foreach key [array names span] {
     lassign [split $key ,] net bus
     lassign $span($key) a b
     set yt $track($bus)
-    draw::rect metal1 [expr {$a - 0.145}] [expr {$yt - 0.07}] [expr {$b + 0.145}] [expr {$yt + 0.07}]
+    draw::rect metal1 $a [expr {$yt - 0.07}] $b [expr {$yt + 0.07}]
 }
 foreach {net bus xc} $vias {
     set yt $track($bus)
@@ -200,14 +217,14 @@ foreach {net bus xc} $vias {
 }
 
 # Nitride over the two gate contact rows, clear of the output devices' gates
-draw::hint NPC [expr {[gate_left 2] - 0.16}] [expr {$row(low) - 0.185}] \
-    [expr {[gate_right 13] + 0.16}] [expr {$row(high) + 0.185}]
+draw::hint NPC [expr {[gate_left 3] - 0.16}] [expr {$row(low) - 0.185}] \
+    [expr {[gate_right 12] + 0.16}] [expr {$row(high) + 0.185}]
 
 # Ports
 draw::label_port A locali [gate_centre 13] $track(T1) 1 signal input
 draw::label_port B locali [gate_centre 12] 1.53 2 signal input
 draw::label_port CIN locali [gate_centre 11] 1.19 3 signal input
 draw::supply_ports 4
-draw::label_port COUT locali $cout_x 1.19 8 signal output
-draw::label_port SUM locali $sum_x 1.19 9 signal output
+draw::label_port COUT locali $cout_x 0.51 8 signal output
+draw::label_port SUM locali $sum_x 0.51 9 signal output
 draw::finish $::env(OUT)

@@ -8,7 +8,7 @@ The plan is in the architecture document and its design review. The project's re
 
 | cell | function | sites | area (um2) |
 |---|---|---|---|
-| stiltra_sc8__fa28_1 | 28-transistor mirror full adder with output inverters | 18 | 22.52 |
+| stiltra_sc8__fa28_1 | 28-transistor mirror full adder with output inverters | 16 | 20.02 |
 | stiltra_sc8__inv_1 | inverter | 3 | 3.75 |
 | stiltra_sc8__tap_1 | well and substrate tap | 1 | 1.25 |
 
