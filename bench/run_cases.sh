@@ -4,7 +4,7 @@ set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 models=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/combined/sky130.lib.spice
-netlist=$root/build/schematic/sc8/stiltra_sc8__fa28_1.spice
+netlist=${FA28_NETLIST:-$root/build/schematic/sc8/stiltra_sc8__fa28_1.spice}
 out=$root/build/bench
 jobs=3
 
@@ -90,34 +90,6 @@ for dir in "${dirs[@]}"; do
     failures=$((failures + 1))
   fi
 done
-
-# Slowest corner of the fa28 arcs at each supply
-if [ $failures -eq 0 ] && [[ " ${selected[*]} " == *" cold_corner "* ]]; then
-  for dir in "${dirs[@]}"; do
-    case $(basename "$dir") in cold_corner_*) grep -H '_ps = ' "$dir/ngspice.log" ;; esac
-  done | awk -F' = ' '
-    {
-      parts = split($1, path, "/")
-      corner = path[parts - 1]
-      sub(/^cold_corner_/, "", corner)
-      supply = $1
-      sub(/.*_1v/, "1v", supply)
-      sub(/_ps$/, "", supply)
-      if (!(supply in worst) || $2 + 0 > worst[supply]) {
-        worst[supply] = $2 + 0
-        slowest[supply] = corner
-        arc[supply] = $1
-        sub(/.*:/, "", arc[supply])
-      }
-    }
-    END {
-      for (supply in worst) {
-        printf "cold_corner.slowest_%s = %s\n", supply, slowest[supply]
-        printf "cold_corner.slowest_%s_arc = %s\n", supply, arc[supply]
-        printf "cold_corner.slowest_%s_ps = %s\n", supply, worst[supply]
-      }
-    }' | sort
-fi
 
 if [ $failures -ne 0 ]; then
   echo "$failures of ${#dirs[@]} runs failed" >&2

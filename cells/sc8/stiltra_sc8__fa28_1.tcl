@@ -126,7 +126,6 @@ set p_contact_low 2.175
 # two outer tracks
 set cout_x [expr {[gate_left 1] - 0.14}]
 set sum_x [expr {[gate_right 14] + 0.14}]
-set outputs {}
 foreach {xc} [list $cout_x $sum_x] {
     draw::square ndiffc $xc [expr {$contact_low + 0.085}]
     draw::rect locali [expr {$xc - 0.085}] [expr {$contact_low - 0.08}] [expr {$xc + 0.085}] [expr {$contact_low + 0.25}]
