@@ -74,8 +74,8 @@ Findings of the first review
      - costs a budget
      - One process per cell and corner, a side-state search at one point,
        and a pool over the cores.
-     - Not covered yet: characterisation is not written. The CI time is
-       measured at each landing (doc/results/ci.md).
+     - Not covered yet: characterisation is not written. The CI time of
+       each landing is kept in doc/results/ci.md.
    * - R8
      - An hvt PFET passing a 0 stops at 0.885 V on a 1.2 V supply at
        ss/-40 C, so a single-device fa14 misses the 10% swing bound.
@@ -103,3 +103,68 @@ Findings of the first review
      - costs a budget
      - The sc16 P budget is 2.00 um.
      - Not covered yet: waits for the sc16 template and widths.md.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan raised four cases. We ran the shortest
+simulation that could show each of the first three with
+``bash bench/run_cases.sh``, which runs bench/pass_chain.sp,
+bench/cold_corner.sp and bench/pass_level.sp with the kit's models and writes
+each run's deck and log under build/bench/. The figures below are from that
+run. All four cases hold for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - case
+     - what we saw
+     - what we changed
+     - covered by
+   * - 1
+     - Seven transmission gates in a row, driven by an inverter at tt, 27 C,
+       1.80 V, take 478 ps falling and 1005 ps rising. The seven stages
+       timed alone with the chain's input slew add up to 204 ps and 440 ps,
+       2.34 and 2.29 times less. Passing each stage's output slew on to the
+       next still leaves the chain 2.12 and 1.89 times slower. The Elmore
+       estimate for equal stages, 28 RC against 7 RC, gives 4.
+     - A rule for fatg and fa14: every path from an input to an output goes
+       through a restoring stage. Both cells are not drawn yet, so the rule
+       stands in their pending rows.
+     - Not covered yet: stiltra:study:chained_pass compares one extracted
+       8-bit carry path with OpenSTA once fatg and the blocks exist.
+   * - 2
+     - The fa28 schematic is slowest at ss and -40 C at both supplies. Its
+       worst arc, A to SUM falling, takes 386 ps at ss/-40 C against 324 ps
+       at ss/125 C on 1.80 V, and 3126 ps against 889 ps on 1.20 V. Every
+       output level of all eight vectors is within 10% of a rail at
+       ss/-40 C, ss/125 C, ff/-40 C and tt/27 C on both supplies.
+     - signoff/sc8.toml adds the corners ss_n40C_1v80 and ff_n40C_1v80
+       beside the two locked ones. The locked limits file is the
+       specification's and stays as it is.
+     - The logic check of ``signoff run signoff/sc8.toml`` now simulates the
+       extracted cells at all four corners, and passes. Liberty at ss and
+       -40 C on both supplies waits for ``make sweep`` (stiltra:sweep).
+   * - 3
+     - No single pass device reaches within 10% of the rail. An
+       pfet_01v8_hvt passing a 0 stops at 0.854 V of 1.20 V at ss/-40 C,
+       0.71 of VDD. A plain pfet_01v8 stops at 0.59 of VDD there, and an
+       nfet_01v8 passing a 1 reaches 0.42 of VDD. The design review's R8
+       gave 0.885 V for the hvt case from its own run. Ours includes the
+       diffusion areas of the kit's symbols and comes within 4% of it.
+     - Two spec rows in signoff/sc8.toml hold stiltra_sc8__fa14_1 to at
+       least 0.9 and at most 0.1 of VDD at every corner, at -40, 27 and
+       125 C and at 1.20 and 1.80 V, with bench/fa14_swing.sp.
+     - tests/test_swing_bench.py runs the bench on ideal cells whose levels
+       are known. The rows themselves are pending until fa14 is drawn.
+   * - 4
+     - By reading: the drawing conventions admit only scnmos and
+       scpmoshvt, so an fa14 that needs pfet_01v8 pass devices passes DRC
+       and LVS in sc8 and is then refused by the retargeter. Mixed
+       thresholds in one P band also bring hvtp width and spacing rules
+       into diffusion sharing and the width bound.
+     - The retargeter's pending row now says that it must accept scpmos
+       beside scpmoshvt, with the hvtp rules in its rule table, constraint
+       graph and width bound.
+     - Not covered yet: the retargeter is not written.

@@ -127,3 +127,10 @@ before drawing one:
 * The full adder has two rows of gate contacts, at y 0.945 and 1.515, so
   that neighbouring gates' poly pads keep the 0.21 um poly spacing, and four
   met1 tracks between the two straps that join its split internal nodes.
+  No net crosses the gap in li1, which the gate contacts fill. cn, sn, COUT
+  and SUM cross on short met1 straps near the cell ends instead, where the
+  input buses have ended, and that is what fits the cell in the kit's 16
+  sites.
+* A pass device that an hvt PFET cannot bring to the rail may be drawn as
+  scpmos (pfet_01v8), as fa14 may need. The retargeter has to accept it
+  beside scpmoshvt, with the hvtp rules between neighbouring gates.
