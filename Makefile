@@ -16,6 +16,7 @@ SC8_LEF := $(SC8_CELLS:%=build/lef/sc8/%.lef)
 SC8_VERILOG := $(SC8_CELLS:%=build/verilog/sc8/%.v)
 
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
+STILTRA := stiltra/__init__.py stiltra/__main__.py stiltra/template.py stiltra/verilog.py
 
 .PHONY: all cells views test pytest signoff pending clean
 .DELETE_ON_ERROR:
@@ -25,7 +26,7 @@ all: cells $(SC8_LEF) $(SC8_VERILOG)
 cells: $(SC8_MAG) $(SC8_SCHEMATIC)
 
 # Template numbers for the drawing scripts
-build/template/%.tcl: templates/%.toml stiltra/template.py stiltra/__main__.py
+build/template/%.tcl: templates/%.toml $(STILTRA)
 	$(PYTHON) -m stiltra template-tcl $< -o $@
 
 # Draw
@@ -48,7 +49,7 @@ build/lef/sc8/%.lef: build/mag/sc8/%.mag cells/magic_lef.tcl
 	rm -f $@.raw
 
 # Functional model
-build/verilog/sc8/%.v: cells/sc8/functions.toml build/schematic/sc8/%.spice stiltra/verilog.py stiltra/__main__.py
+build/verilog/sc8/%.v: cells/sc8/functions.toml build/schematic/sc8/%.spice $(STILTRA)
 	$(PYTHON) -m stiltra verilog $* --functions cells/sc8/functions.toml --netlist build/schematic/sc8/$*.spice -o $@
 
 # Committed views, copied from build/ for a commit
@@ -67,7 +68,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff
 
 clean:
 	rm -rf build

@@ -31,7 +31,8 @@ def main(argv=None):
         try:
             functions = verilog.load_functions(args.functions, args.cell)
             ports = verilog.subckt_ports(args.netlist, args.cell)
-            text = verilog.model(args.cell, ports, functions)
+            text = verilog.model(args.cell, ports, functions,
+                                 f"{args.functions} and the ports of {args.netlist}")
         except (verilog.ModelError, FileNotFoundError) as error:
             print(f"stiltra: {error}", file=sys.stderr)
             return 1
