@@ -83,9 +83,9 @@ proc draw::rail_ports {first} {
 
 # Magic's 'port NAME make' hangs for a one-letter name such as A, so a
 # signal port is made from the box, which must hold its label alone.
-proc draw::label_port {name layer x y index use {direction bidirectional}} {
-    box values [expr {$x - 0.085}]um [expr {$y - 0.085}]um \
-        [expr {$x + 0.085}]um [expr {$y + 0.085}]um
+proc draw::label_port {name layer x y index use {direction bidirectional} {half 0.085}} {
+    box values [expr {$x - $half}]um [expr {$y - $half}]um \
+        [expr {$x + $half}]um [expr {$y + $half}]um
     label $name FreeSans 0.1um 0 0 0 c $layer
     if {$use eq "signal"} {
         port make $index
@@ -100,11 +100,12 @@ proc draw::label_port {name layer x y index use {direction bidirectional}} {
     }
 }
 
-# A pin on the li1 pin grid, site column i and track j
-proc draw::pin {name i j index direction} {
+# A pin on the li1 pin grid, site column i and track j. A narrow li1 strip
+# takes a small label, which must lie on li1 whole to join its net.
+proc draw::pin {name i j index direction {half 0.085}} {
     set x [expr {$template::pins_x_first + $i * $template::pins_x_pitch}]
     set y [expr {$template::pins_y_first + $j * $template::pins_y_pitch}]
-    label_port $name locali $x $y $index signal $direction
+    label_port $name locali $x $y $index signal $direction $half
 }
 
 # A transistor: gate rectangle of the template's device type

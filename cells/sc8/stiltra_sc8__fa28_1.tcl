@@ -219,11 +219,12 @@ foreach {net bus xc} $vias {
 draw::hint NPC [expr {[gate_left 3] - 0.16}] [expr {$row(low) - 0.185}] \
     [expr {[gate_right 12] + 0.16}] [expr {$row(high) + 0.185}]
 
-# Ports
-draw::label_port A locali [gate_centre 13] $track(T1) 1 signal input
-draw::label_port B locali [gate_centre 12] 1.53 2 signal input
+# Ports, on the pin grid where a strip of the net covers a grid point. No
+# strip of CIN does, so its label sits on the strip of its last gate.
+draw::pin A 13 2 1 input 0.01
+draw::pin B 2 4 2 input 0.01
 draw::label_port CIN locali [gate_centre 11] 1.19 3 signal input
 draw::supply_ports 4
-draw::label_port COUT locali $cout_x 0.51 8 signal output
-draw::label_port SUM locali $sum_x 0.51 9 signal output
+draw::pin COUT 0 1 8 output 0.01
+draw::pin SUM 15 1 9 output 0.01
 draw::finish $::env(OUT)
