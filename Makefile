@@ -1,6 +1,5 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 # xschem and Magic fail in odd ways with an empty or unset HOME, so every
@@ -18,15 +17,25 @@ SC8_VERILOG := $(SC8_CELLS:%=build/verilog/sc8/%.v)
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 STILTRA := stiltra/__init__.py stiltra/__main__.py stiltra/template.py stiltra/verilog.py
 
-.PHONY: all cells views test pytest signoff pending clean
+# Python packages live in a virtual environment of the checkout
+PYTHON := .venv/bin/python
+PACKAGES := numpy networkx ortools pytest klayout
+
+.PHONY: all cells views venv test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells $(SC8_LEF) $(SC8_VERILOG)
 
 cells: $(SC8_MAG) $(SC8_SCHEMATIC)
 
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PACKAGES)
+
 # Template numbers for the drawing scripts
-build/template/%.tcl: templates/%.toml $(STILTRA)
+build/template/%.tcl: templates/%.toml $(STILTRA) | $(PYTHON)
 	$(PYTHON) -m stiltra template-tcl $< -o $@
 
 # Draw
@@ -49,7 +58,7 @@ build/lef/sc8/%.lef: build/mag/sc8/%.mag cells/magic_lef.tcl
 	rm -f $@.raw
 
 # Functional model
-build/verilog/sc8/%.v: cells/sc8/functions.toml build/schematic/sc8/%.spice $(STILTRA)
+build/verilog/sc8/%.v: cells/sc8/functions.toml build/schematic/sc8/%.spice $(STILTRA) | $(PYTHON)
 	$(PYTHON) -m stiltra verilog $* --functions cells/sc8/functions.toml --netlist build/schematic/sc8/$*.spice -o $@
 
 # Committed views, copied from build/ for a commit
@@ -58,7 +67,7 @@ views: $(SC8_LEF) $(SC8_VERILOG)
 	cp $(SC8_LEF) lef/sc8/
 	cp $(SC8_VERILOG) verilog/sc8/
 
-pytest:
+pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -23,7 +23,7 @@ make          # draws every cell in Magic, netlists the schematics, writes LEF a
 make test     # the Python tests, every cell and view again, then signoff run signoff/sc8.toml
 ```
 
-`.ci/run` does what CI does: it makes a virtual environment with numpy, networkx, ortools, pytest and klayout, and calls `make test` with it. `make views` copies the small views (LEF, Verilog) from build/ to their committed places for a commit.
+Both first make a virtual environment, .venv, with numpy, networkx, ortools, pytest and klayout from PyPI. `.ci/run` does what CI does: the same environment, every view with `make -j`, then `make test`. `make views` copies the small views (LEF, Verilog) from build/ to their committed places for a commit.
 
 ## Tools
 
