@@ -1,0 +1,9 @@
+# CI time
+
+Each landing that adds cells measures `bash .ci/run` on a fresh clone of main with CI=true and an empty HOME, on the session's own machine. The plan's budget for the whole run is 60 minutes on 2 cores.
+
+| landing | what CI builds and judges | cores | wall time |
+|---|---|---|---|
+| sc8 template and the first cells | fa28_1, inv_1 and tap_1 drawn, netlisted and abstracted, 63 Python tests, `signoff run signoff/sc8.toml` at four corners | 8 | 60 s |
+
+The time is the one that `.ci/run` printed on its last line. Creating the Python environment takes about a quarter of it.
