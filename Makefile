@@ -22,7 +22,7 @@ STILTRA := stiltra/__init__.py stiltra/__main__.py stiltra/template.py stiltra/v
 PYTHON := .venv/bin/python
 PACKAGES := numpy networkx ortools pytest klayout
 
-.PHONY: all cells views venv test pytest signoff pending clean
+.PHONY: all cells views venv test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: cells $(SC8_LEF) $(SC8_VERILOG)
@@ -73,10 +73,6 @@ pytest: | $(PYTHON)
 
 signoff: all
 	signoff run signoff/sc8.toml
-
-pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 test: pytest signoff
 

@@ -5,7 +5,7 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 models=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/combined/sky130.lib.spice
 netlist=${FA28_NETLIST:-$root/build/schematic/sc8/stiltra_sc8__fa28_1.spice}
-out=$root/build/bench
+out=${BENCH_OUT:-$root/build/bench}
 jobs=3
 
 # Deck, process, temperature

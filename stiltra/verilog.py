@@ -38,8 +38,6 @@ def _tokens(function):
         name, operator = match.groups()
         tokens.append(("name", name) if name else ("op", operator))
         position = match.end()
-        while position < len(text) and text[position].isspace():
-            position += 1
     return tokens
 
 
@@ -131,8 +129,8 @@ def _emit(node, parent=None):
         text = _emit(inner, "~")
         return f"~{text}"
     text = f" {operator} ".join(_emit(term, operator) for term in inner)
-    # Verilog binds & before ^, Liberty the other way, so every mixed
-    # operand gets its own parentheses.
+    # Verilog binds & before ^, Liberty the other way, so every operand that
+    # is itself an operation gets its own parentheses.
     return text if parent is None else f"({text})"
 
 

@@ -12,12 +12,12 @@ def run(*cases, **environment):
 
 
 def test_missing_netlist_fails(tmp_path):
-    result = run("cold_corner", FA28_NETLIST=str(tmp_path / "none.spice"))
+    result = run("cold_corner", FA28_NETLIST=str(tmp_path / "none.spice"), BENCH_OUT=str(tmp_path))
     assert result.returncode != 0
     assert "missing" in result.stderr
 
 
 def test_missing_models_fail(tmp_path):
-    result = run("pass_level", PDK_ROOT=str(tmp_path))
+    result = run("pass_level", PDK_ROOT=str(tmp_path), BENCH_OUT=str(tmp_path / "runs"))
     assert result.returncode != 0
     assert " = " not in result.stdout

@@ -12,7 +12,7 @@ The plan is in the architecture document and its design review. The project's re
 | stiltra_sc8__inv_1 | inverter | 3 | 3.75 |
 | stiltra_sc8__tap_1 | well and substrate tap | 1 | 1.25 |
 
-The areas are those of the sign-off run that `.ci/run` makes (`signoff run signoff/sc8.toml`). Everything else of the plan is listed in signoff/pending with its reason.
+The areas are the figures of `signoff run signoff/sc8.toml` in the `.ci/run` of commit 5aa4e3e (doc/results/ci.md). Everything else of the plan is listed in signoff/pending with its reason.
 
 ## Two commands
 
