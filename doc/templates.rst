@@ -93,8 +93,8 @@ drawing, it grows each implant 0.125 um around its diffusion instead, so nsdm
 stops at y = 1.01 and psdm starts at 1.36, only over the transistors. Cells
 drawn that way leave slivers between themselves and a kit neighbour. Our
 inverter, drawn without the bands in a trial before the first commit, failed
-the sign-off's abutment check on
-nsdm.1, psdm.1, hvtp.2 and npc.2 next to the kit's cells. Each drawing script
+the sign-off's abutment check on nsdm.1, psdm.1, hvtp.2 and npc.2 next to the
+kit's cells. Each drawing script
 therefore writes the bands as Magic mask hints (MASKHINTS_NSDM and so on)
 across the whole cell, and MASKHINTS_STDCELL puts areaid.standardc over the
 cell's box, which the tap needs because Magic draws that layer only around
