@@ -5,6 +5,11 @@ from pathlib import Path
 from . import library, template, verilog
 
 
+def platform_path(path):
+    from .platform import shown
+    return shown(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="stiltra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -27,7 +32,30 @@ def main(argv=None):
     model.add_argument("-o", "--out", required=True)
     listing = commands.add_parser("cells", help="print a template's cell list, one a line")
     listing.add_argument("config")
+    access = commands.add_parser("pin-access", help="count the on-track via sites of every signal pin")
+    access.add_argument("lef", nargs="+")
+    access.add_argument("--techlef", required=True)
+    access.add_argument("--tracks", required=True, help="the platform's make_tracks.tcl")
+    access.add_argument("--least", type=int, default=2, help="the library's goal, in sites a pin")
+    access.add_argument("--report", help="write the Markdown report here")
     args = parser.parse_args(argv)
+
+    if args.command == "pin-access":
+        from . import pinaccess
+        try:
+            rules = pinaccess.read_rules(args.techlef, args.tracks)
+            counts = pinaccess.count(args.lef, rules)
+        except pinaccess.PinAccessError as error:
+            print(f"stiltra: {error}", file=sys.stderr)
+            return 1
+        for cell in sorted(counts):
+            pins = " ".join(f"{pin} {len(found)}" for pin, found in sorted(counts[cell].items()))
+            print(f"{cell}: {pins or 'no signal pin'}")
+        if args.report:
+            sources = [platform_path(path) for path in (*args.lef, args.techlef, args.tracks)]
+            out = Path(args.report)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(pinaccess.report(counts, args.least, sources))
 
     if args.command == "cells":
         try:

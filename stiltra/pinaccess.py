@@ -1,0 +1,346 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .platform import platform_tracks
+from .template import TemplateError
+
+# Every length here is in integer nanometres, so that a pad exactly at the
+# spacing is told apart from one a grid step closer.
+NM_PER_UM = 1000
+SIGNAL_USES = ("SIGNAL", "CLOCK")
+
+
+class PinAccessError(Exception):
+    pass
+
+
+def to_nm(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PinAccessError(f"{where}: {text!r} is not a number") from None
+    nm = round(value * NM_PER_UM)
+    if abs(nm - value * NM_PER_UM) > 1e-6:
+        raise PinAccessError(f"{where}: {text} is off the 1 nm grid")
+    return nm
+
+
+@dataclass
+class Pin:
+    name: str
+    use: str = "SIGNAL"
+    shapes: dict = field(default_factory=dict)
+
+
+@dataclass
+class Macro:
+    name: str
+    width: int = 0
+    height: int = 0
+    pins: dict = field(default_factory=dict)
+    obstructions: dict = field(default_factory=dict)
+
+
+@dataclass
+class Rules:
+    """What the router drops on a pin: an mcon stack for li1 and a via1 for
+    met1, each with its met1 pad, and the met1 spacing that the pads keep."""
+    spacing: int
+    mcon_li1: tuple
+    mcon_met1: tuple
+    via1_met1: tuple
+    x_offset: int
+    x_pitch: int
+    y_offset: int
+    y_pitch: int
+
+
+# LEF reading
+STATEMENT = re.compile(r"[^;]*;")
+
+
+def _statements(text, path, strict=True):
+    """LEF statements with their line numbers, comments dropped. END lines
+    carry no semicolon, so they come back as statements of their own. The
+    technology LEF is read loosely, since only its vias and met1 spacing are
+    used and its property strings run over several lines."""
+    out = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if words[0] in ("END", "MACRO", "PIN", "OBS", "PORT", "VIA", "LAYER", "VIARULE", "SITE") \
+                and not line.endswith(";"):
+            out.append((number, words))
+            continue
+        if not line.endswith(";"):
+            if not strict:
+                out.append((number, words))
+                continue
+            raise PinAccessError(f"{path}:{number}: a statement without its ';': {raw.strip()!r}")
+        for piece in STATEMENT.findall(line):
+            piece = piece.strip().rstrip(";").split()
+            if piece:
+                out.append((number, piece))
+    return out
+
+
+def read_lef(path):
+    """The macros of a cell LEF, with each pin's and each obstruction's
+    rectangles by layer."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PinAccessError(f"{path}: no such LEF") from None
+    macros = {}
+    macro = pin = None
+    shapes = None
+    layer = None
+    section = None
+    for number, words in _statements(text, path):
+        where = f"{path}:{number}"
+        keyword = words[0]
+        if macro is None:
+            if keyword == "MACRO":
+                if len(words) != 2:
+                    raise PinAccessError(f"{where}: MACRO needs one name")
+                macro = Macro(words[1])
+            continue
+        if keyword == "END":
+            name = words[1] if len(words) > 1 else None
+            if section == "PORT":
+                section, layer = "PIN", None
+            elif section == "OBS":
+                section, layer, shapes = None, None, None
+            elif section == "PIN":
+                if name != pin.name:
+                    raise PinAccessError(f"{where}: END {name} inside pin {pin.name}")
+                macro.pins[pin.name] = pin
+                section, pin, shapes = None, None, None
+            else:
+                if name != macro.name:
+                    raise PinAccessError(f"{where}: END {name} inside macro {macro.name}")
+                if not macro.width or not macro.height:
+                    raise PinAccessError(f"{where}: macro {macro.name} has no SIZE")
+                macros[macro.name] = macro
+                macro = None
+            continue
+        if section is None:
+            if keyword == "PIN":
+                pin = Pin(words[1])
+                section = "PIN"
+            elif keyword == "OBS":
+                section = "OBS"
+                shapes = macro.obstructions
+            elif keyword == "SIZE":
+                if len(words) != 4 or words[2] != "BY":
+                    raise PinAccessError(f"{where}: SIZE is not 'SIZE W BY H'")
+                macro.width, macro.height = to_nm(words[1], where), to_nm(words[3], where)
+            continue
+        if section == "PIN":
+            if keyword == "USE":
+                pin.use = words[1]
+            elif keyword == "PORT":
+                section = "PORT"
+                shapes = pin.shapes
+            continue
+        # PORT and OBS hold layers and their rectangles
+        if keyword == "LAYER":
+            layer = words[1]
+            shapes.setdefault(layer, [])
+        elif keyword == "RECT":
+            if layer is None:
+                raise PinAccessError(f"{where}: RECT before any LAYER")
+            values = words[1:]
+            if values and values[0] == "MASK":
+                values = values[2:]
+            if len(values) != 4:
+                raise PinAccessError(f"{where}: RECT needs four numbers: {' '.join(words)}")
+            x0, y0, x1, y1 = (to_nm(value, where) for value in values)
+            shapes[layer].append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        elif keyword in ("POLYGON", "PATH", "VIA"):
+            raise PinAccessError(f"{where}: {keyword} shapes are not read; draw rectangles")
+    if macro is not None or section is not None:
+        raise PinAccessError(f"{path}: the LEF ends inside {macro.name if macro else 'a section'}")
+    if not macros:
+        raise PinAccessError(f"{path}: no MACRO")
+    return macros
+
+
+def _via_rects(statements, name, path):
+    rects = {}
+    inside = False
+    layer = None
+    for number, words in statements:
+        if words[0] == "VIA" and len(words) >= 2 and words[1] == name:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if words[0] == "END":
+            break
+        if words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT" and layer:
+            rects[layer] = tuple(to_nm(value, f"{path}:{number}") for value in words[1:5])
+    if not inside:
+        raise PinAccessError(f"{path}: no VIA {name}")
+    return rects
+
+
+def _met1_spacing(statements, path):
+    """met1's plain SPACING, or the narrow-wire entry of its SPACINGTABLE
+    (the row of width 0), as the sky130hd technology LEF has it."""
+    layer = None
+    table = False
+    for number, words in statements:
+        if words[0] == "LAYER" and len(words) == 2:
+            layer, table = words[1], False
+        elif words[0] == "END":
+            layer = None
+        elif layer != "met1":
+            continue
+        elif words[0] == "SPACING" and len(words) == 2:
+            return to_nm(words[1], f"{path}:{number}")
+        elif words[0] == "SPACINGTABLE":
+            table = True
+        elif table and words[0] == "WIDTH" and len(words) >= 3 and words[1] in ("0", "0.0"):
+            return to_nm(words[2], f"{path}:{number}")
+    raise PinAccessError(f"{path}: met1 has neither a plain SPACING nor a SPACINGTABLE row of width 0")
+
+
+def read_rules(techlef, tracks):
+    """Pads and spacing from the technology LEF, and the met2 columns and met1
+    rows of the platform's tracks."""
+    techlef = Path(techlef)
+    try:
+        statements = _statements(techlef.read_text(), techlef, strict=False)
+    except FileNotFoundError:
+        raise PinAccessError(f"{techlef}: no such technology LEF") from None
+    mcon = _via_rects(statements, "L1M1_PR", techlef)
+    via1 = _via_rects(statements, "M1M2_PR", techlef)
+    for name, rects, layers in (("L1M1_PR", mcon, ("li1", "met1")), ("M1M2_PR", via1, ("met1",))):
+        for layer in layers:
+            if layer not in rects:
+                raise PinAccessError(f"{techlef}: VIA {name} has no {layer} rectangle")
+    try:
+        layers = platform_tracks(tracks)
+    except TemplateError as error:
+        raise PinAccessError(str(error)) from None
+    where = str(tracks)
+    return Rules(
+        spacing=_met1_spacing(statements, techlef),
+        mcon_li1=mcon["li1"], mcon_met1=mcon["met1"], via1_met1=via1["met1"],
+        x_offset=to_nm(repr(layers["met2"]["x_offset"]), where),
+        x_pitch=to_nm(repr(layers["met2"]["x_pitch"]), where),
+        y_offset=to_nm(repr(layers["met1"]["y_offset"]), where),
+        y_pitch=to_nm(repr(layers["met1"]["y_pitch"]), where))
+
+
+# Geometry
+def moved(rect, x, y):
+    return (rect[0] + x, rect[1] + y, rect[2] + x, rect[3] + y)
+
+
+def distance(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return math.hypot(dx, dy)
+
+
+def inside(x, y, rect):
+    return rect[0] <= x <= rect[2] and rect[1] <= y <= rect[3]
+
+
+def covered(target, rects):
+    """Whether the union of rects covers target, by area on the grid of their
+    edges."""
+    xs = sorted({target[0], target[2], *(r[0] for r in rects), *(r[2] for r in rects)})
+    ys = sorted({target[1], target[3], *(r[1] for r in rects), *(r[3] for r in rects)})
+    xs = [x for x in xs if target[0] <= x <= target[2]]
+    ys = [y for y in ys if target[1] <= y <= target[3]]
+    for left, right in zip(xs, xs[1:]):
+        for bottom, top in zip(ys, ys[1:]):
+            cx, cy = (left + right) / 2, (bottom + top) / 2
+            if not any(inside(cx, cy, rect) for rect in rects):
+                return False
+    return True
+
+
+# Counting
+def sites(macro, pin_name, rules):
+    """The on-track points where a router can drop a via on the pin and keep
+    its met1 pads clear of the cell's other met1."""
+    pin = macro.pins[pin_name]
+    met1 = pin.shapes.get("met1", [])
+    li1 = pin.shapes.get("li1", [])
+    others = list(macro.obstructions.get("met1", []))
+    for name, other in macro.pins.items():
+        if name != pin_name:
+            others += other.shapes.get("met1", [])
+    found = []
+    x = rules.x_offset
+    while x <= macro.width:
+        y = rules.y_offset
+        while y <= macro.height:
+            if any(inside(x, y, rect) for rect in met1):
+                pads = [moved(rules.via1_met1, x, y)]
+            elif li1 and covered(moved(rules.mcon_li1, x, y), li1):
+                pads = [moved(rules.mcon_met1, x, y), moved(rules.via1_met1, x, y)]
+            else:
+                pads = None
+            if pads and all(distance(pad, other) >= rules.spacing for pad in pads for other in others):
+                found.append((x, y))
+            y += rules.y_pitch
+        x += rules.x_pitch
+    return found
+
+
+def signal_pins(macro):
+    return [name for name, pin in macro.pins.items() if pin.use in SIGNAL_USES]
+
+
+def count(lef_paths, rules):
+    """Sites of every signal pin, as {cell: {pin: [(x, y), ...]}}."""
+    result = {}
+    for path in lef_paths:
+        for name, macro in read_lef(path).items():
+            if name in result:
+                raise PinAccessError(f"{path}: {name} is in two LEF files")
+            result[name] = {pin: sites(macro, pin, rules) for pin in signal_pins(macro)}
+    return result
+
+
+def short_pins(counts, least):
+    """(cell, pin, sites) of every pin under the goal, fewest first."""
+    short = [(cell, pin, len(found)) for cell, pins in counts.items()
+             for pin, found in pins.items() if len(found) < least]
+    return sorted(short, key=lambda row: (row[2], row[0], row[1]))
+
+
+def report(counts, least, sources):
+    lines = [f"<!-- Generated by python3 -m stiltra pin-access from {', '.join(sources)}; do not edit -->",
+             "# Pin access", "",
+             "On-track via sites per signal pin, counted from each cell's LEF. A site is a point on a",
+             "met2 track and a met1 track where the router's via1 pad (and, on an li1 pin, the mcon",
+             "pad under it) touches the pin and clears the cell's other met1 by the met1 spacing of",
+             f"the technology LEF. The library's goal is {least} sites a pin.", "",
+             "| cell | pin | sites | at (um) |", "|---|---|---|---|"]
+    for cell in sorted(counts):
+        for pin in sorted(counts[cell]):
+            found = counts[cell][pin]
+            places = " ".join(f"({x / NM_PER_UM:g}, {y / NM_PER_UM:g})" for x, y in found)
+            lines.append(f"| {cell} | {pin} | {len(found)} | {places} |")
+    short = short_pins(counts, least)
+    lines += ["", "## Pins under the goal", ""]
+    if short:
+        lines += [f"{len(short)} pins offer fewer than {least} sites, and each has its row in signoff/pending.",
+                  "", "| cell | pin | sites |", "|---|---|---|"]
+        lines += [f"| {cell} | {pin} | {number} |" for cell, pin, number in short]
+    else:
+        lines.append(f"Every signal pin offers at least {least} sites.")
+    return "\n".join(lines) + "\n"
