@@ -96,7 +96,7 @@ build/flow/sc16/tracks.tcl: templates/sc16.toml rules/sky130.toml $(HD_TRACKS) $
 # missed and what to do, instead of Make's bare "No rule to make target".
 $(MAGICRC) $(XSCHEMRC):
 	@echo "make: the kit set-up file $@ is missing; PDK_ROOT ($(PDK_ROOT)) must hold $(PDK) with its libs.tech" >&2; exit 1
-$(HD_TRACKS):
+$(HD_TRACKS) $(HD_TECHLEF):
 	@echo "make: the platform file $@ is missing; FLOW_HOME ($(FLOW_HOME)) must be OpenROAD-flow-scripts' flow folder with platforms/sky130hd" >&2; exit 1
 schematics/%.sch schematics/%.sym:
 	@echo "make: $@ is missing; every listed cell needs its xschem schematic and symbol (README, Adding a cell)" >&2; exit 1
@@ -125,6 +125,16 @@ doc/results/rail.md: bench/rail.py bench/rail.toml bench/rail_stage.sp templates
 	$(PYTHON) bench/rail.py --study bench/rail.toml --template templates/sc16.toml --rules rules/sky130.toml \
 		--models $(RAIL_MODELS) --resistors $(RAIL_RESISTORS) --techlef $(RAIL_TECHLEF) --pdn $(RAIL_PDN) \
 		--out build/rail --report $@
+
+# On-track via sites of every signal pin, from the committed LEF views
+HD_TECHLEF = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+COMMITTED_LEF = $(patsubst build/%,%,$(LEF))
+
+.PHONY: pin-access
+pin-access: doc/results/pin_access.md
+
+doc/results/pin_access.md: $(COMMITTED_LEF) $(HD_TECHLEF) $(HD_TRACKS) $(STILTRA)
+	python3 -m stiltra pin-access $(COMMITTED_LEF) --techlef $(HD_TECHLEF) --tracks $(HD_TRACKS) --report $@
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,14 @@
+VERSION 5.7 ;
+MACRO broken
+  CLASS CORE ;
+  SIZE 1.380 BY 2.720 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.105 0.775 ;
+    END
+  END A
+END broken
+END LIBRARY
