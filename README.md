@@ -29,6 +29,8 @@ Both first make a virtual environment, .venv, with numpy, networkx, ortools, pyt
 
 Two studies write their reports in doc/results/ and run apart from the test command, because their figures are committed with the command that made them: `make rail-study` (the sc16 rail width) and `make chain-fatg` (the fatg_1 carry chain against its stages alone). Their tests, which hold the calculations to hand figures and stand-in cells, run in `make test`.
 
+`make pin-access` counts, from the committed LEF views, the on-track via sites that each signal pin offers a router, and writes doc/results/pin_access.md. The library's goal is two sites a pin. It is a goal and not a drawing rule, so a pin under it is listed there and in signoff/pending rather than refused. A test in `make test` holds the committed page to a fresh count and the pending list to its short pins.
+
 ## Adding a cell
 
 Each template's cells are listed once, in `[library] cells` of its sign-off configuration (signoff/sc8.toml for sc8). Make, the tests and the Verilog writer all read that list, so a cell that is not on it is not built, and a drawing or schematic that a listed cell lacks stops `make` with the name of the missing file.
@@ -40,7 +42,7 @@ To add an sc8 cell, say stiltra_sc8__nand2_1:
 3. Draw its schematic and symbol, schematics/sc8/stiltra_sc8__nand2_1.sch and .sym, with the kit's device symbols and the kit's port order.
 4. Give its output functions in Liberty syntax in cells/sc8/functions.toml. A cell without outputs, such as the tap, gets an empty section.
 5. State its device count in DEVICES in tests/test_schematics.py.
-6. Run `make`, then `make views` to copy its LEF and Verilog model to their committed places, and `make test`.
+6. Run `make`, then `make views` to copy its LEF and Verilog model to their committed places, then `make pin-access`, and `make test`.
 
 A goal or specification row that it must meet belongs to the locked limits file, which we don't edit. What it does not meet yet goes in signoff/pending with its reason.
 
