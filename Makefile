@@ -7,7 +7,12 @@ $(error PDK_ROOT is empty: set it to the folder that holds $(PDK), for example m
 endif
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-HD_TRACKS = $(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
+HD_PLATFORM = $(FLOW_HOME)/platforms/sky130hd
+HD_TRACKS = $(HD_PLATFORM)/make_tracks.tcl
+HD_PDN = $(HD_PLATFORM)/pdn.tcl
+HD_TECH_LEF = $(HD_PLATFORM)/lef/sky130_fd_sc_hd.tlef
+HD_CELL_LEF = $(HD_PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
+HD_GDS = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
 # xschem and Magic fail in odd ways with an empty or unset HOME, so every
 # tool call gets a folder of its own under build/.
@@ -40,14 +45,17 @@ STILTRA := $(wildcard stiltra/*.py)
 PYTHON := .venv/bin/python
 PACKAGES := numpy networkx ortools pytest klayout
 
-.PHONY: all cells views venv test pytest signoff clean
+.PHONY: all cells views venv test pytest signoff clean block-sc8
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 # sc16 site and routing tracks, written from the template
 SC16_PLATFORM := build/lef/sc16/stiltra16_site.lef build/flow/sc16/tracks.tcl
 
-all: cells $(LEF) $(VERILOG) $(SC16_PLATFORM)
+# The sc8 block's netlist, which is also a committed view
+BLOCK_NETLIST_sc8 := build/verilog/blocks/stiltra_sc8_block.v
+
+all: cells $(LEF) $(VERILOG) $(SC16_PLATFORM) block-sc8
 
 cells: $(MAG) $(SCHEMATIC)
 
@@ -92,12 +100,49 @@ build/lef/sc16/stiltra16_site.lef: templates/sc16.toml rules/sky130.toml $(STILT
 build/flow/sc16/tracks.tcl: templates/sc16.toml rules/sky130.toml $(HD_TRACKS) $(STILTRA) | $(PYTHON)
 	$(PYTHON) -m stiltra tracks $< --platform-tracks $(HD_TRACKS) -o $@
 
+# The routed sc8 block: the netlist and the flow's cell file from the cell
+# list, then OpenROAD from netlist to routed DEF and ODB, Magic for the GDS,
+# and the figures of doc/results/blocks.md.
+BLOCK_sc8 := build/blocks/sc8
+block-sc8: $(BLOCK_sc8)/final.gds $(BLOCK_sc8)/figures.json
+
+$(BLOCK_NETLIST_sc8) $(BLOCK_sc8)/cells.tcl &: signoff/sc8.toml $(CELLS_sc8:%=verilog/sc8/%.v) $(STILTRA) | $(PYTHON)
+	$(PYTHON) -m stiltra block signoff/sc8.toml -o $(BLOCK_NETLIST_sc8) --flow-tcl $(BLOCK_sc8)/cells.tcl
+
+$(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb $(BLOCK_sc8)/flow.log &: flow/sc8/block.tcl $(BLOCK_NETLIST_sc8) \
+		$(BLOCK_sc8)/cells.tcl $(CELLS_sc8:%=build/lef/sc8/%.lef) $(HD_TECH_LEF) $(HD_CELL_LEF) $(HD_TRACKS) $(HD_PDN)
+	@mkdir -p $(BLOCK_sc8)
+	rm -f $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb
+	TECH_LEF=$(HD_TECH_LEF) KIT_LEF=$(HD_CELL_LEF) TRACKS=$(HD_TRACKS) PDN=$(HD_PDN) \
+	BLOCK_CELLS=$(BLOCK_sc8)/cells.tcl BLOCK_NETLIST=$(BLOCK_NETLIST_sc8) OUT=$(BLOCK_sc8) \
+		openroad -exit -no_init flow/sc8/block.tcl > $(BLOCK_sc8)/flow.log 2>&1 \
+		|| { tail -20 $(BLOCK_sc8)/flow.log; rm -f $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb; exit 1; }
+	@test -s $(BLOCK_sc8)/final.def && test -s $(BLOCK_sc8)/final.odb \
+		|| { echo "block-sc8: OpenROAD wrote no final.def or final.odb; see $(BLOCK_sc8)/flow.log"; exit 1; }
+
+$(BLOCK_sc8)/final.gds: flow/sc8/block_gds.tcl $(BLOCK_sc8)/final.def $(BLOCK_sc8)/cells.tcl \
+		$(CELLS_sc8:%=build/mag/sc8/%.mag) $(HD_TECH_LEF) $(HD_GDS) $(MAGICRC)
+	@mkdir -p $(HOME)
+	rm -f $@
+	BLOCK_CELLS=$(BLOCK_sc8)/cells.tcl TECH_LEF=$(HD_TECH_LEF) KIT_GDS=$(HD_GDS) DEF=$(BLOCK_sc8)/final.def OUT=$@ \
+		$(MAGIC) flow/sc8/block_gds.tcl > $(BLOCK_sc8)/gds.log 2>&1 || { tail -20 $(BLOCK_sc8)/gds.log; exit 1; }
+	@test -s $@ || { echo "block-sc8: Magic wrote no $@; see $(BLOCK_sc8)/gds.log"; exit 1; }
+
+$(BLOCK_sc8)/figures.json: $(BLOCK_sc8)/final.def $(BLOCK_sc8)/flow.log $(HD_TECH_LEF) $(HD_CELL_LEF) \
+		$(CELLS_sc8:%=build/lef/sc8/%.lef) $(STILTRA) | $(PYTHON)
+	$(PYTHON) -m stiltra block-figures --def $(BLOCK_sc8)/final.def --log $(BLOCK_sc8)/flow.log \
+		--lef $(HD_TECH_LEF) $(HD_CELL_LEF) $(CELLS_sc8:%=build/lef/sc8/%.lef) -o $@
+
 # Sources that no rule makes. Each of these stops the build with the file it
 # missed and what to do, instead of Make's bare "No rule to make target".
 $(MAGICRC) $(XSCHEMRC):
 	@echo "make: the kit set-up file $@ is missing; PDK_ROOT ($(PDK_ROOT)) must hold $(PDK) with its libs.tech" >&2; exit 1
-$(HD_TRACKS):
+$(HD_TRACKS) $(HD_PDN) $(HD_TECH_LEF) $(HD_CELL_LEF):
 	@echo "make: the platform file $@ is missing; FLOW_HOME ($(FLOW_HOME)) must be OpenROAD-flow-scripts' flow folder with platforms/sky130hd" >&2; exit 1
+$(HD_GDS):
+	@echo "make: the kit's cell layout $@ is missing; PDK_ROOT ($(PDK_ROOT)) must hold $(PDK) with sky130_fd_sc_hd in libs.ref" >&2; exit 1
+verilog/sc8/%.v:
+	@echo "make: $@ is missing; every listed cell needs its committed Verilog model, which make views copies from build/verilog/ (README, Adding a cell)" >&2; exit 1
 schematics/%.sch schematics/%.sym:
 	@echo "make: $@ is missing; every listed cell needs its xschem schematic and symbol (README, Adding a cell)" >&2; exit 1
 cells/%.tcl:
@@ -106,7 +151,7 @@ cells/%/functions.toml:
 	@echo "make: $@ is missing; it holds the output functions of the template's cells" >&2; exit 1
 
 # Committed views, copied from build/ for a commit
-views: $(LEF) $(VERILOG) $(SC16_PLATFORM)
+views: $(LEF) $(VERILOG) $(SC16_PLATFORM) $(BLOCK_NETLIST_sc8)
 	@for file in $^; do \
 		committed=$${file#build/}; mkdir -p $$(dirname $$committed); cp $$file $$committed; \
 	done
@@ -115,7 +160,7 @@ views: $(LEF) $(VERILOG) $(SC16_PLATFORM)
 RAIL_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 RAIL_RESISTORS := $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/models_resistors.spice
 RAIL_TECHLEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef
-RAIL_PDN := $(FLOW_HOME)/platforms/sky130hd/pdn.tcl
+RAIL_PDN := $(HD_PDN)
 
 .PHONY: rail-study
 rail-study: doc/results/rail.md

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import library, template, verilog
+from . import block, library, template, verilog
 
 
 def main(argv=None):
@@ -27,6 +27,16 @@ def main(argv=None):
     model.add_argument("-o", "--out", required=True)
     listing = commands.add_parser("cells", help="print a template's cell list, one a line")
     listing.add_argument("config")
+    netlist = commands.add_parser("block", help="write a template's routed block as structural Verilog")
+    netlist.add_argument("config", help="the template's sign-off configuration, whose cell list binds")
+    netlist.add_argument("-o", "--out", required=True)
+    netlist.add_argument("--flow-tcl", required=True,
+                         help="the Tcl file of the block's tap, LEF and layouts, for the flow and the GDS script")
+    routed_figures = commands.add_parser("block-figures", help="size, cell counts, utilisation and router violations of a routed block")
+    routed_figures.add_argument("--def", dest="def_path", required=True)
+    routed_figures.add_argument("--log", required=True, help="the flow's log, with the detailed router's iterations")
+    routed_figures.add_argument("--lef", nargs="+", required=True, help="LEF files with every site and cell of the DEF")
+    routed_figures.add_argument("-o", "--out", required=True)
     args = parser.parse_args(argv)
 
     if args.command == "cells":
@@ -36,6 +46,26 @@ def main(argv=None):
             print(f"stiltra: {error}", file=sys.stderr)
             return 1
         print("\n".join(names))
+
+    if args.command == "block":
+        try:
+            placed = block.plan(args.config)
+        except block.BlockError as error:
+            print(f"stiltra: {error}", file=sys.stderr)
+            return 1
+        for path, text in ((args.out, block.netlist(placed, args.config)),
+                           (args.flow_tcl, block.flow_tcl(placed, args.config))):
+            out = Path(path)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(text)
+
+    if args.command == "block-figures":
+        from . import routed
+        try:
+            routed.write(args.def_path, args.lef, args.log, args.out, f"{args.def_path} and {args.log}")
+        except routed.FiguresError as error:
+            print(f"stiltra: {error}", file=sys.stderr)
+            return 1
 
     if args.command == "template-tcl":
         try:

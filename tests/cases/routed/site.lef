@@ -1,0 +1,7 @@
+VERSION 5.7 ;
+SITE unithd
+  SYMMETRY Y ;
+  CLASS CORE ;
+  SIZE 0.46 BY 2.72 ;
+END unithd
+END LIBRARY
