@@ -106,7 +106,7 @@ build/flow/sc16/tracks.tcl: templates/sc16.toml rules/sky130.toml $(HD_TRACKS) $
 BLOCK_sc8 := build/blocks/sc8
 block-sc8: $(BLOCK_sc8)/final.gds $(BLOCK_sc8)/figures.json
 
-$(BLOCK_NETLIST_sc8) $(BLOCK_sc8)/cells.tcl &: signoff/sc8.toml $(CELLS_sc8:%=verilog/sc8/%.v) $(STILTRA) | $(PYTHON)
+$(BLOCK_NETLIST_sc8) $(BLOCK_sc8)/cells.tcl &: signoff/sc8.toml $(CELLS_sc8:%=build/lef/sc8/%.lef) $(STILTRA) | $(PYTHON)
 	$(PYTHON) -m stiltra block signoff/sc8.toml -o $(BLOCK_NETLIST_sc8) --flow-tcl $(BLOCK_sc8)/cells.tcl
 
 $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb $(BLOCK_sc8)/flow.log &: flow/sc8/block.tcl $(BLOCK_NETLIST_sc8) \
@@ -141,8 +141,6 @@ $(HD_TRACKS) $(HD_PDN) $(HD_TECH_LEF) $(HD_CELL_LEF):
 	@echo "make: the platform file $@ is missing; FLOW_HOME ($(FLOW_HOME)) must be OpenROAD-flow-scripts' flow folder with platforms/sky130hd" >&2; exit 1
 $(HD_GDS):
 	@echo "make: the kit's cell layout $@ is missing; PDK_ROOT ($(PDK_ROOT)) must hold $(PDK) with sky130_fd_sc_hd in libs.ref" >&2; exit 1
-verilog/sc8/%.v:
-	@echo "make: $@ is missing; every listed cell needs its committed Verilog model, which make views copies from build/verilog/ (README, Adding a cell)" >&2; exit 1
 schematics/%.sch schematics/%.sym:
 	@echo "make: $@ is missing; every listed cell needs its xschem schematic and symbol (README, Adding a cell)" >&2; exit 1
 cells/%.tcl:

@@ -44,3 +44,19 @@ def test_garbled_cell_list_stops_make(tmp_path):
     assert run.returncode != 0
     assert "the cell list of signoff/sc8.toml can't be read" in run.stderr
     assert "not readable as TOML" in run.stderr
+
+
+def test_missing_platform_file_is_named(tmp_path):
+    tech_lef = f"{tmp_path}/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
+    run = make(tech_lef, f"FLOW_HOME={tmp_path}")
+    assert run.returncode != 0
+    assert f"the platform file {tech_lef} is missing" in run.stderr
+    planned = make("-n", "build/blocks/sc8/final.def", f"FLOW_HOME={tmp_path}")
+    assert f"the platform file {tech_lef} is missing" in planned.stdout
+
+
+def test_missing_kit_layout_is_named(tmp_path):
+    kit_gds = f"{tmp_path}/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    run = make(kit_gds, f"PDK_ROOT={tmp_path}")
+    assert run.returncode != 0
+    assert f"the kit's cell layout {kit_gds} is missing" in run.stderr
