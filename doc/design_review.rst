@@ -72,7 +72,13 @@ Findings of the first review
      - breaks a requirement
      - Each adder gets a half adder at bit 0, and the block generator fails
        when a row cell is missing.
-     - Not covered yet: no block is built.
+     - For sc8: tests/test_block.py shows that the generator stops with the
+       cell's name when a listed row cell has no place in the block, or
+       when the half adder or every full adder is off the list. The routed
+       check of ``signoff run signoff/sc8.toml`` passes with every listed
+       cell in the sc8 block (doc/results/blocks.md). The tap is placed by
+       the flow, so that check, not the test, covers it. The sc16 block
+       waits for the retargeter (stiltra:block:sc16).
    * - R7
      - Every side state over a 5 by 5 grid took about 124 minutes on
        2 cores for both templates.
@@ -241,8 +247,10 @@ scale as the first review's.
      - sc8 rows use the kit's fill cells. The rails-only sc8 filler is only
        the retargeter's source for stiltra_sc16__fill_1 and stays off the
        sc8 cell list.
-     - Not covered yet: the sc8 filler and the routed sc8 block come with
-       the sc8 block (sc8:routed, stiltra:cell:stiltra_sc8__fill_1).
+     - The sc8 block fills its rows with sky130_fd_sc_hd__fill_1, 2, 4
+       and 8 (flow/sc8/block.tcl), and its GDS passes DRC and LVS in the
+       routed check of ``signoff run signoff/sc8.toml``. The rails-only
+       sc8 filler is not drawn yet (stiltra:cell:stiltra_sc8__fill_1).
    * - R15
      - signoff/sc8.toml names four corners, and the sign-off judges Liberty
        at every corner that a configuration names. Six template-corners at

@@ -16,16 +16,20 @@ The plan is in the architecture document and its design review. The project's re
 
 The areas are the figures of `signoff run signoff/sc8.toml` in `.ci/run` (doc/results/ci.md names the commit). fatg_1 is four sites over its goal of sky130_fd_sc_hd__fa_1's 16, and that stands in signoff/pending. doc/cells.rst describes each cell, and templates/sc16.toml, lef/sc16/ and flow/sc16/ hold the sc16 template, whose rail width comes from the study in doc/results/rail.md. Everything else of the plan is listed in signoff/pending with its reason.
 
+The sc8 block places and routes every listed sc8 cell in the kit's sky130hd rows, between the kit's flip-flops and fill cells, and the sign-off's routed check judges its GDS. doc/results/blocks.md describes it and gives its figures.
+
 ## Two commands
 
 On a fresh machine of the project's kind (Debian with the open tools and $PDK_ROOT holding sky130A):
 
 ```
-make          # draws every cell in Magic, netlists the schematics, writes LEF, Verilog and the sc16 site and tracks under build/
+make          # draws every cell in Magic, netlists the schematics, writes LEF, Verilog and the sc16 site and tracks, and builds the sc8 block, all under build/
 make test     # the Python tests, every cell and view again, then signoff run signoff/sc8.toml
 ```
 
-Both first make a virtual environment, .venv, with numpy, networkx, ortools, pytest and klayout from PyPI. `.ci/run` does what CI does: the same environment, every view with `make -j`, then `make test`. `make views` copies the small views (LEF, Verilog, the sc16 site LEF and track file) from build/ to their committed places for a commit.
+Both first make a virtual environment, .venv, with numpy, networkx, ortools, pytest and klayout from PyPI. `.ci/run` does what CI does: the same environment, every view with `make -j`, then `make test`. `make views` copies the small views (LEF, Verilog, the sc16 site LEF and track file, the block netlist) from build/ to their committed places for a commit.
+
+`make block-sc8` builds the sc8 block alone under build/blocks/sc8/: the netlist from the cell list, placement and routing in OpenROAD (final.def, final.odb), the GDS in Magic (final.gds) and the block's figures (figures.json). It takes under a minute once the cells are drawn.
 
 Two studies write their reports in doc/results/ and run apart from the test command, because their figures are committed with the command that made them: `make rail-study` (the sc16 rail width) and `make chain-fatg` (the fatg_1 carry chain against its stages alone). Their tests, which hold the calculations to hand figures and stand-in cells, run in `make test`.
 
@@ -42,17 +46,20 @@ To add an sc8 cell, say stiltra_sc8__nand2_1:
 5. State its device count in DEVICES in tests/test_schematics.py.
 6. Run `make`, then `make views` to copy its LEF and Verilog model to their committed places, and `make test`.
 
+The sc8 block must find every listed cell a place (design review R6). A cell of a family that stiltra/block.py does not know, such as a first NAND, stops `make` with the cell's name until the generator gives it one.
+
 A goal or specification row that it must meet belongs to the locked limits file, which we don't edit. What it does not meet yet goes in signoff/pending with its reason.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Magic | drawing (cells/sc8/*.tcl), GDS and LEF |
+| Magic | drawing (cells/sc8/*.tcl), GDS and LEF, and the sc8 block's GDS (flow/sc8/block_gds.tcl) |
 | xschem | schematic netlists, with lvs_netlist set |
 | ngspice | simulation benches and studies |
 | KLayout | the kit's DRC deck on the rail case of design review R3, in the tests |
-| OpenROAD | a floorplan on the sc16 site with its tracks, in the tests |
+| OpenROAD | placing and routing the sc8 block (flow/sc8/block.tcl), and a floorplan on the sc16 site with its tracks, in the tests |
+| Icarus Verilog | the cells' Verilog models, and the sc8 block against a + b with the kit's models, in the tests |
 | Python 3.11 | the stiltra package and its tests |
 | signoff | the project's sign-off, and the extracted netlists that our benches simulate |
 
@@ -68,9 +75,9 @@ Every package that the plan names is served by PyPI, so none stands in for anoth
 | rules/ | sky130.toml, the rule values that the loader uses, each with its rule name |
 | cells/ | the Magic drawing procedures, cells/sc8/*.tcl (one script a cell) and the output functions |
 | schematics/ | xschem schematics and symbols, and the netlist script |
-| stiltra/ | the Python package: template loader, cell list, Verilog model writer, site LEF and track writer |
-| lef/, verilog/ | committed views, rebuilt and compared in every sign-off, and the sc16 site LEF |
-| flow/ | flow/sc16/tracks.tcl, the OpenROAD tracks of the sc16 rows |
+| stiltra/ | the Python package: template loader, cell list, Verilog model writer, site LEF and track writer, block generator and block figures |
+| lef/, verilog/ | committed views, rebuilt and compared in every sign-off, the sc16 site LEF and the block netlist (verilog/blocks/) |
+| flow/ | flow/sc8/, the OpenROAD and Magic scripts of the sc8 block, and flow/sc16/tracks.tcl, the OpenROAD tracks of the sc16 rows |
 | signoff/ | the configuration with its cell list, the locked limits and the pending list |
 | bench/ | ngspice benches, the rail study and the carry-chain bench |
 | doc/ | templates.rst, cells.rst, design_review.rst and results/ |
