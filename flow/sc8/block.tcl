@@ -1,10 +1,9 @@
-# The sc8 block in the kit's sky130hd rows, from netlist to routed DEF and ODB.
 # Make passes every file that this script reads in the environment.
 
-# Floorplan. Taps every 27.6 um cut each row into pieces that the 16-site
-# full adder and the 20- and 21-site flip-flops fill poorly, and detailed
-# placement failed in a square core at 65% in the place-and-route trial, so
-# the core is wider than it is tall and half full.
+# Floorplan. Taps every 27.6 um cut each row into pieces that the 16- and
+# 20-site adders and the kit's 16- to 21-site flip-flops fill poorly, and
+# detailed placement failed in a square core at 65% in the place-and-route
+# trial, so the core is wider than it is tall and half full.
 set utilisation 50
 set aspect_ratio 0.6
 set core_space 4

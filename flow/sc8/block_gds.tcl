@@ -1,5 +1,3 @@
-# The routed sc8 block as GDS: our cells as Magic writes them from their .mag,
-# the kit's cells as the kit's own GDS, and the routing from the DEF.
 # Magic swallows errors in a sourced script, so report them and exit non-zero.
 if {[catch {
     foreach name {BLOCK_CELLS TECH_LEF KIT_GDS DEF OUT} {
