@@ -17,7 +17,7 @@ The sc8 block puts every sc8 row cell into the kit's sky130hd rows and routes it
 
 Each operand and result bit goes through a drive-1 cell, its register, and a second cell. The drive-1 cell loads the register's D pin alone. The second cell is the strongest drive of its kind on the list, because it drives both adders or the block's port. The generator takes buffers and inverters in turn: a through buffers, b through inverters, fa28's results through buffers and fatg's through inverters. On an inverted path the register holds the complement, and the second inverter restores it. A library with only one kind uses it on every path.
 
-With a tie on the list, the operand registers are sky130_fd_sc_hd__dfrtp_1 with RESET_B tied high, and the result registers are sky130_fd_sc_hd__sdfxtp_1 with SCE and SCD tied low. The block has no reset and no scan chain, so those inputs stay idle, and the tie gets the load that it has in a real block. Each register has its own tie, which the placer puts beside it, so no tie net runs across the block. Without a tie the registers are sky130_fd_sc_hd__dfxtp_1.
+With a tie on the list, the operand registers are sky130_fd_sc_hd__dfrtp_1 with RESET_B tied high, and the result registers are sky130_fd_sc_hd__sdfxtp_1 with SCE and SCD tied low. The block has no reset and no scan chain, so those inputs stay idle, and the tie gets the load that it has in a real block. Each register has its own tie, so that no tie net has to reach several registers across the block. Without a tie the registers are sky130_fd_sc_hd__dfxtp_1.
 
 | path | with the cells listed now | once inv_2, buf_1, buf_2 and tie_1 are listed |
 |---|---|---|
