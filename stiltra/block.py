@@ -134,8 +134,8 @@ def plan(config):
             unplaced.append(cell)
 
     # One half adder and one tie serve every adder and register. Of each
-    # driver kind the smallest drive feeds a register and the largest is
-    # driven by one, so a drive between the two has no place.
+    # driver kind the smallest drive feeds a register and the largest takes
+    # the register's output, so a drive between the two has no place.
     unplaced += half_adders[1:] + ties[1:]
     for kind, drives in result.drivers.items():
         drives.sort()
