@@ -1,0 +1,323 @@
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from stiltra import block
+from stiltra.library import cells
+from toml_copy import edited
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "sc8.toml"
+CASES = ROOT / "tests" / "cases" / "block"
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
+    "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+LISTED = cells(CONFIG)
+TAP = "stiltra_sc8__tap_1"
+
+# The issue's new cells. Until their drawn models land, tests/cases/block
+# holds stand-ins, so that the whole design is simulated already.
+NEW_CELLS = ["stiltra_sc8__inv_2", "stiltra_sc8__buf_1", "stiltra_sc8__buf_2", "stiltra_sc8__tie_1"]
+FULL = LISTED + [cell for cell in NEW_CELLS if cell not in LISTED]
+
+SEED = 20261216
+RANDOM_VECTORS = 200
+CORNER_VECTORS = [(0, 0), (255, 255), (255, 1), (1, 255), (128, 128), (170, 85), (0, 255)]
+
+
+def listing(names):
+    return "[" + ", ".join(f'"{name}"' for name in names) + "]"
+
+
+def views(tmp_path, names, kind, committed, extra=None):
+    """The committed view of each cell, or its stand-in where none is committed yet."""
+    folder = tmp_path / kind
+    folder.mkdir(exist_ok=True)
+    for name in names:
+        view = ROOT / committed / f"{name}.{kind}"
+        shutil.copy(view if view.exists() else CASES / f"{name}.{kind}", folder / f"{name}.{kind}")
+    for name, source in (extra or {}).items():
+        shutil.copy(CASES / source, folder / f"{name}.{kind}")
+    return folder
+
+
+def config_with(tmp_path, names=LISTED, extra=None, **changes):
+    """signoff/sc8.toml with its cell list or other keys changed, and its
+    abstracts taken from the committed LEF, so that no build is needed."""
+    values = {f"library.{key}": value for key, value in changes.items()}
+    values["library.cells"] = listing(names)
+    known = [name for name in names if (ROOT / "lef" / "sc8" / f"{name}.lef").exists()
+             or (CASES / f"{name}.lef").exists()]
+    folder = views(tmp_path, known, "lef", "lef/sc8", extra)
+    values.setdefault("library.lef", f'["{folder}/{{cell}}.lef"]')
+    return edited(tmp_path, CONFIG, values)
+
+
+def models(tmp_path, names):
+    return sorted(views(tmp_path, names, "v", "verilog/sc8").glob("*.v"))
+
+
+def instances(text):
+    return re.findall(r"^    (\w+) (\w+) \(", text, re.MULTILINE)
+
+
+def masters(text):
+    return {master for master, _ in instances(text)}
+
+
+# places of the listed cells
+
+def test_listed_cells_have_places(tmp_path):
+    plan = block.plan(config_with(tmp_path))
+    text = block.netlist(plan, "signoff/sc8.toml")
+    assert set(LISTED) - {TAP} <= masters(text)
+    assert TAP not in masters(text)
+
+
+def test_tap_goes_to_the_flow(tmp_path):
+    # The generator hands the tap to the flow, which places it in the rows.
+    # That it is really placed is for signoff's routed check to judge, not
+    # for this test.
+    plan = block.plan(config_with(tmp_path))
+    tcl = block.flow_tcl(plan, "signoff/sc8.toml")
+    assert f"set block_tap {TAP}\n" in tcl
+    assert f"lef/{TAP}.lef" in tcl and f"build/mag/sc8/{TAP}.mag" in tcl
+
+
+def test_full_library_places_every_cell(tmp_path):
+    text = block.netlist(block.plan(config_with(tmp_path, FULL)), "sc8.toml")
+    used = masters(text)
+    assert set(FULL) - {TAP} <= used
+    assert {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_1"} <= used
+    assert "sky130_fd_sc_hd__dfxtp_1" not in used
+    # one tie beside each register
+    placed = [master for master, _ in instances(text)]
+    assert placed.count("stiltra_sc8__tie_1") == 16 + 18
+
+
+@pytest.mark.parametrize("order", [["stiltra_sc8__inv_1", "stiltra_sc8__inv_2"],
+                                   ["stiltra_sc8__inv_2", "stiltra_sc8__inv_1"]])
+def test_smallest_drive_feeds_register(tmp_path, order):
+    names = [name for name in LISTED if name != "stiltra_sc8__inv_1"] + order
+    text = block.netlist(block.plan(config_with(tmp_path, names)), "sc8.toml")
+    placed = {name: master for master, name in instances(text)}
+    assert placed["b0_in"] == "stiltra_sc8__inv_1"
+    assert placed["b0_out"] == "stiltra_sc8__inv_2"
+
+
+def test_two_adders_of_one_family(tmp_path):
+    config = config_with(tmp_path, LISTED + ["stiltra_sc8__fa28_2"])
+    text = (ROOT / "lef" / "sc8" / "stiltra_sc8__fa28_1.lef").read_text()
+    (tmp_path / "lef" / "stiltra_sc8__fa28_2.lef").write_text(text.replace("stiltra_sc8__fa28_1", "stiltra_sc8__fa28_2"))
+    plan = block.plan(config)
+    assert plan.names == ["fa28_1", "fatg", "fa28_2"]
+    text = block.netlist(plan, "sc8.toml")
+    assert "output [7:0] sum_fa28_1;" in text and "output [7:0] sum_fa28_2;" in text
+
+
+def test_first_line_names_generator(tmp_path):
+    text = block.netlist(block.plan(config_with(tmp_path)), "signoff/sc8.toml")
+    assert text.startswith("// Generated by stiltra.block from signoff/sc8.toml; do not edit\n")
+
+
+# refusals (design review R6)
+
+@pytest.mark.parametrize("extra, named", [
+    (["stiltra_sc8__cmp42_1"], "stiltra_sc8__cmp42_1"),
+    (["stiltra_sc8__tap_2"], "stiltra_sc8__tap_2"),
+    (["stiltra_sc8__nand2_1"], "stiltra_sc8__nand2_1"),
+    (["stiltra_sc8__inv_2", "stiltra_sc8__inv_4"], "stiltra_sc8__inv_2"),
+    (["stiltra_sc8__ha_2"], "stiltra_sc8__ha_2"),
+])
+def test_row_cell_without_place_is_named(tmp_path, extra, named):
+    config = config_with(tmp_path, LISTED + extra)
+    with pytest.raises(block.BlockError, match=rf"row cell {named} has no place in the block"):
+        block.plan(config)
+
+
+def test_every_cell_without_place_is_named(tmp_path):
+    config = config_with(tmp_path, LISTED + ["stiltra_sc8__cmp42_1", "stiltra_sc8__nand2_1"])
+    with pytest.raises(block.BlockError,
+                       match="row cells stiltra_sc8__cmp42_1 and stiltra_sc8__nand2_1 have no place"):
+        block.plan(config)
+
+
+def test_missing_half_adder_is_named(tmp_path):
+    config = config_with(tmp_path, [name for name in LISTED if name != "stiltra_sc8__ha_1"])
+    with pytest.raises(block.BlockError, match="needs stiltra_sc8__ha_1 at bit 0"):
+        block.plan(config)
+
+
+def test_missing_full_adder_is_named(tmp_path):
+    config = config_with(tmp_path, ["stiltra_sc8__ha_1", "stiltra_sc8__inv_1", TAP])
+    with pytest.raises(block.BlockError, match=r"needs a full adder \(stiltra_sc8__fa28_1"):
+        block.plan(config)
+
+
+def test_tap_off_the_list(tmp_path):
+    config = config_with(tmp_path, [name for name in LISTED if name != TAP])
+    with pytest.raises(block.BlockError, match=f"the tap {TAP} is not on the cell list"):
+        block.plan(config)
+
+
+def test_no_tap(tmp_path):
+    config = config_with(tmp_path, tap=None)
+    with pytest.raises(block.BlockError, match=r"no \[library\] tap"):
+        block.plan(config)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.toml", "not readable as TOML"),
+    ("unlisted.toml", r"no cell list in \[library\] cells"),
+    ("twice.toml", "listed twice"),
+])
+def test_bad_list(tmp_path, case, message):
+    config = tmp_path / "sc8.toml"
+    shutil.copy(ROOT / "tests" / "cases" / "library" / case, config)
+    with pytest.raises(block.BlockError, match=message):
+        block.plan(config)
+
+
+def test_missing_configuration(tmp_path):
+    with pytest.raises(block.BlockError, match="no such configuration"):
+        block.plan(tmp_path / "sc8.toml")
+
+
+def test_abstract_with_other_ports(tmp_path):
+    config = config_with(tmp_path, LISTED + ["stiltra_sc8__buf_1"], {"stiltra_sc8__buf_1": "buffer_with_y.lef"})
+    with pytest.raises(block.BlockError, match=r"stiltra_sc8__buf_1 has inputs \['A'\] and outputs \['Y'\]"):
+        block.plan(config)
+
+
+def test_abstract_with_inout_signal(tmp_path):
+    config = config_with(tmp_path, LISTED + ["stiltra_sc8__buf_1"], {"stiltra_sc8__buf_1": "buffer_inout.lef"})
+    with pytest.raises(block.BlockError, match="signal pin X of stiltra_sc8__buf_1 is neither INPUT nor OUTPUT"):
+        block.plan(config)
+
+
+def test_missing_abstract(tmp_path):
+    config = config_with(tmp_path)
+    (tmp_path / "lef" / "stiltra_sc8__inv_1.lef").unlink()
+    with pytest.raises(block.BlockError, match="no LEF abstract of stiltra_sc8__inv_1"):
+        block.plan(config)
+
+
+def test_abstract_of_another_cell(tmp_path):
+    config = config_with(tmp_path)
+    shutil.copy(tmp_path / "lef" / "stiltra_sc8__ha_1.lef", tmp_path / "lef" / "stiltra_sc8__inv_1.lef")
+    with pytest.raises(block.BlockError, match="no MACRO stiltra_sc8__inv_1"):
+        block.plan(config)
+
+
+def test_command_names_cell_and_writes_nothing(tmp_path):
+    config = config_with(tmp_path, LISTED + ["stiltra_sc8__cmp42_1"])
+    netlist, tcl = tmp_path / "block.v", tmp_path / "cells.tcl"
+    run = subprocess.run([sys.executable, "-m", "stiltra", "block", str(config), "-o", str(netlist),
+                          "--flow-tcl", str(tcl)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "stiltra_sc8__cmp42_1 has no place in the block" in run.stderr
+    assert not netlist.exists() and not tcl.exists()
+
+
+# simulation against a + b
+
+def vectors():
+    rng = random.Random(SEED)
+    return CORNER_VECTORS + [(rng.randrange(256), rng.randrange(256)) for _ in range(RANDOM_VECTORS)]
+
+
+def simulate(folder, plan, text, models):
+    """The block's results for each vector, as {adder: [(sum, carry), ...]}.
+
+    A vector is set while the clock is low, the input registers take it at
+    the next rising edge and the result registers one edge later, so the
+    outputs read after edge N belong to vector N - 1.
+    """
+    applied = vectors()
+    (folder / "a.hex").write_text("".join(f"{a:02x}\n" for a, _ in applied))
+    (folder / "b.hex").write_text("".join(f"{b:02x}\n" for _, b in applied))
+    netlist = folder / "block.v"
+    netlist.write_text(text)
+    wires = "\n".join(f"    wire [7:0] sum_{name};\n    wire cout_{name};" for name in plan.names)
+    connections = ", ".join(f".sum_{name}(sum_{name}), .cout_{name}(cout_{name})" for name in plan.names)
+    shown = ", ".join(f"cout_{name}, sum_{name}" for name in plan.names)
+    bench = folder / "bench.v"
+    bench.write_text(f"""`timescale 1ns / 1ps
+module bench;
+    reg clk = 0;
+    reg [7:0] a = 0, b = 0;
+    reg [7:0] a_vectors [0:{len(applied) - 1}];
+    reg [7:0] b_vectors [0:{len(applied) - 1}];
+{wires}
+    integer edge_count;
+    {plan.module} block (.clk(clk), .a(a), .b(b), {connections});
+    initial begin
+        $readmemh("{folder}/a.hex", a_vectors);
+        $readmemh("{folder}/b.hex", b_vectors);
+        for (edge_count = 0; edge_count <= {len(applied)}; edge_count = edge_count + 1) begin
+            if (edge_count < {len(applied)}) begin
+                a = a_vectors[edge_count];
+                b = b_vectors[edge_count];
+            end
+            #10 clk = 1;
+            #5 $display("%0d{' %b %b' * len(plan.names)}", edge_count, {shown});
+            #5 clk = 0;
+        end
+        $finish;
+    end
+endmodule
+""")
+    binary = folder / "bench.vvp"
+    sources = [KIT_MODELS / "primitives.v", KIT_MODELS / "sky130_fd_sc_hd.v", *models, netlist, bench]
+    build = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(binary),
+                            "-s", "bench", *map(str, sources)], capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    results = {name: [] for name in plan.names}
+    lines = [line.split() for line in run.stdout.splitlines() if line and line[0].isdigit()]
+    assert len(lines) == len(applied) + 1, run.stdout[-2000:]
+    for words in lines[1:]:
+        for index, name in enumerate(plan.names):
+            carry, total = words[1 + 2 * index], words[2 + 2 * index]
+            assert set(carry + total) <= {"0", "1"}, f"unknown value after edge {words[0]}: {words}"
+            results[name].append((int(total, 2), int(carry, 2)))
+    return results
+
+
+def mismatches(results):
+    expected = [((a + b) & 0xFF, (a + b) >> 8) for a, b in vectors()]
+    return {name: sum(got != want for got, want in zip(found, expected)) for name, found in results.items()}
+
+
+def planned(tmp_path, which):
+    names = LISTED if which == "listed" else FULL
+    return block.plan(config_with(tmp_path, names)), models(tmp_path, names)
+
+
+@pytest.mark.parametrize("which", ["listed", "full"])
+def test_block_adds(tmp_path, which):
+    plan, sources = planned(tmp_path, which)
+    results = simulate(tmp_path, plan, block.netlist(plan, "signoff/sc8.toml"), sources)
+    assert set(results) == {"fa28", "fatg"}
+    assert mismatches(results) == {"fa28": 0, "fatg": 0}
+
+
+@pytest.mark.parametrize("adder, bit", [("fa28", 3), ("fatg", 6)])
+@pytest.mark.parametrize("which", ["listed", "full"])
+def test_swapped_outputs_are_caught(tmp_path, which, adder, bit):
+    plan, sources = planned(tmp_path, which)
+    text = block.netlist(plan, "signoff/sc8.toml")
+    right = f".COUT({adder}_carry{bit}), .SUM({adder}_sum{bit})"
+    wrong = f".COUT({adder}_sum{bit}), .SUM({adder}_carry{bit})"
+    assert text.count(right) == 1
+    broken = (f"// Deliberate test bug: SUM and COUT of {adder}_bit{bit} are swapped\n"
+              + text.replace(right, wrong))
+    found = mismatches(simulate(tmp_path, plan, broken, sources))
+    assert found[adder] > 0
+    assert found[{"fa28": "fatg", "fatg": "fa28"}[adder]] == 0
