@@ -4,7 +4,9 @@ draw::bands
 
 # Columns, left to right. Each gate has its net, the row of its poly
 # contact, the met1 track of its net and a sideways shift of its via, where
-# two vias on neighbouring tracks would otherwise come too close. Regions are
+# two vias on neighbouring tracks would otherwise come too close. The B via
+# of column 8 moves left to clear a router's via site on CIN at x = 4.37,
+# which its pad would otherwise come within 0.14 of. Regions are
 # the diffusion widths between gates. No net crosses the gap between the
 # bands in li1, where the gate contacts' li1 fills it: COUT, SUM, cn and sn
 # cross in met1 near the cell ends, beyond the ends of the input buses.
@@ -16,7 +18,7 @@ set gates {
     {A    high T1 0}
     {B    low  T3 0}
     {A    low  T1 0}
-    {B    high T3 0}
+    {B    high T3 -0.20}
     {CIN  low  T4 0}
     {cn   high T2 0}
     {CIN  low  T4 0}
@@ -186,6 +188,13 @@ foreach {net bus xc} $vias {
 foreach {net bus xc} $reach {
     lappend lines $net $track($bus) $xc 0.07
 }
+
+# B's line runs on past its last via to take a router's via1 pad whole at
+# x = 6.21, beyond the end of CIN's line, where no CIN met1 is within the
+# spacing of the pad. Without it B offers one site and the router's pads at
+# the line's end crowd CIN's.
+set landing [expr {$template::pins_x_first + 13 * $template::pins_x_pitch}]
+lappend lines B $track(T3) $landing 0.16
 draw::met1_lines $lines
 foreach {net bus xc} $vias {
     draw::via_pad $xc $track($bus)
