@@ -3,11 +3,10 @@ draw::rails
 draw::bands
 
 # Columns, left to right. Each gate has its net, the row of its poly
-# contact, the met1 track of its net and a sideways shift of its via, where
-# two vias on neighbouring tracks would otherwise come too close. The B via
-# of column 8 moves left to clear a router's via site on CIN at x = 4.37,
-# which its pad would otherwise come within 0.14 of. Regions are
-# the diffusion widths between gates. No net crosses the gap between the
+# contact, the met1 track of its net (- for none) and a sideways shift of
+# its via, where two vias on neighbouring tracks would otherwise come too
+# close. The B via of column 8 moves left to clear a router's via site on
+# CIN at x = 4.37. Regions are the diffusion widths between gates. No net crosses the gap between the
 # bands in li1, where the gate contacts' li1 fills it: COUT, SUM, cn and sn
 # cross in met1 near the cell ends, beyond the ends of the input buses.
 set gates {
@@ -18,10 +17,10 @@ set gates {
     {A    high T1 0}
     {B    low  T3 0}
     {A    low  T1 0}
-    {B    high T3 -0.20}
+    {B    high T3 -0.21}
     {CIN  low  T4 0}
     {cn   high T2 0}
-    {CIN  low  T4 0}
+    {CIN  low  -  0}
     {B    high T3 0}
     {A    band T1 -0.10}
     {sn   band T2 -0.14}
@@ -87,9 +86,13 @@ for {set i 1} {$i <= 14} {incr i} {
     }
 }
 
-# Gate contact rows and met1 tracks
+# Gate contact rows and met1 tracks. B's track is the router's met1 track
+# at 1.53, so that a router's wire along B's line stays inside it. CIN's
+# track sits 0.015 under the router's, where its mcon pads keep 0.14 from
+# such a wire below and from the T5 pads above; the P contacts sit 0.015
+# higher than the band alone would need, to keep CIN's li1 0.17 from theirs.
 array set row {low 0.945 high 1.515 band 1.16}
-array set track {T0 0.495 T1 0.865 T2 1.19 T3 1.515 T4 1.84 T5 2.225}
+array set track {T0 0.495 T1 0.865 T2 1.19 T3 1.53 T4 1.855 T5 2.225}
 
 # Gate contacts, each with a li1 strip up or down to its track. Where two
 # vias on neighbouring tracks would come too close, the via moves sideways
@@ -101,6 +104,10 @@ for {set i 1} {$i <= 14} {incr i} {
     set yc $row($level)
     draw::rect poly [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
     draw::square polycont $xc $yc
+    if {$bus eq "-"} {
+        draw::rect locali [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}]
+        continue
+    }
     set yt $track($bus)
     set low [expr {min($yc - 0.165, $yt - 0.085)}]
     set high [expr {max($yc + 0.165, $yt + 0.085)}]
@@ -112,8 +119,8 @@ for {set i 1} {$i <= 14} {incr i} {
 
 # Region contacts
 proc region_centre {a b} { return [expr {($a + $b) / 2.0}] }
-set contact_low 0.36
-set p_contact_low 2.175
+set contact_low 0.345
+set p_contact_low 2.19
 
 # COUT and SUM: a contact in each band, joined by a met1 strap between the
 # two outer tracks
@@ -170,6 +177,16 @@ foreach {net xc} $inner {
     }
 }
 
+# CIN of column 11 joins column 9 in li1 along the low row, under gate
+# 10's strip, instead of on its own via. CIN's met1 line then ends at
+# column 9 and leaves B's line alone under T4 at the right end of the cell.
+# The link keeps the li1 spacing from the N contacts below and from gate
+# 10's strip above, which is why the N contacts sit 0.015 lower than the
+# band alone would need.
+set link_low [expr {$ny + 0.165 + $draw::li_space}]
+draw::rect locali [expr {[gate_centre 9] - 0.085}] $link_low \
+    [expr {[gate_centre 11] + 0.085}] [expr {$link_low + 0.17}]
+
 # cn and sn cross between the bands on met1 straps beside the output
 # devices, where they meet their T0 and T5 lines and their gate's via on T2
 set reach {}
@@ -204,11 +221,10 @@ foreach {net bus xc} $vias {
 draw::hint NPC [expr {[gate_left 3] - 0.16}] [expr {$row(low) - 0.185}] \
     [expr {[gate_right 12] + 0.16}] [expr {$row(high) + 0.185}]
 
-# Ports, on the pin grid where a strip of the net covers a grid point. No
-# strip of CIN does, so its label sits on the strip of its last gate.
+# Ports, on the pin grid where a strip of the net covers a grid point
 draw::pin A 13 2 1 input 0.01
 draw::pin B 2 4 2 input 0.01
-draw::label_port CIN locali [gate_centre 11] 1.19 3 signal input
+draw::pin CIN 11 2 3 input 0.01
 draw::supply_ports 4
 draw::pin COUT 0 1 8 output 0.01
 draw::pin SUM 15 1 9 output 0.01
