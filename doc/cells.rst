@@ -73,14 +73,81 @@ The gap between the bands holds two rows of gate contacts, at y = 0.945 and
 Six horizontal met1 tracks carry A, B, CIN, cn and the split internal nodes,
 and short vertical met1 straps near the cell ends take cn, sn, COUT and SUM
 across the gap, where the input lines have ended. That is what fits the cell
-in the kit's 16 sites. All pins are li1 on the pin grid but CIN, whose label
-sits on the strip of its last gate, because no strip of CIN covers a grid
-point.
+in the kit's 16 sites. All pins are li1 on the pin grid.
+
+Pin access
+~~~~~~~~~~
 
 The place-and-route trial that the architecture describes (section Drawing
-conventions of the source cells) found that B and CIN each offer a router one
-on-track via site, against the library goal of two. The cell is reworked for
-that with the sc8 block, and until then it stands in signoff/pending.
+conventions of the source cells) found that B and CIN each offered a router
+one on-track via site, against the library goal of two, and that most of the
+detailed router's first-pass violations sat at the end of B's met1 line. We
+reworked the met1 between the rails for it. The devices, the schematic and the
+order of both diffusion chains are as they were.
+
+The trouble was that B's and CIN's lines sat off the router's met1 tracks, B's
+at y = 1.515 and CIN's at 1.84 against the router's 1.53 and 1.87. A router's
+wire along B came within 0.125 um of CIN's mcon pads, and a router's via pad on
+B within 0.11 um of CIN's line, wherever CIN's line ran above. The changes:
+
+* B's line is on the router's track at 1.53, so a router's wire along it stays
+  inside it. It also runs on past its last via to x = 6.37, so that a via1 pad
+  at x = 6.21 lands on it whole.
+* CIN's line is at 1.855. There its mcon pads keep 0.14 um from a wire on B's
+  track below and from the pads of the P-side nodes above (y = 2.225). CIN's li1
+  then reaches 1.94, so the inner P contacts move up 0.015 to keep 0.17 um of
+  li1 spacing from it.
+* Column 11 reaches CIN through a li1 link along the low contact row from
+  column 9, under gate 10's strip, instead of through its own via. CIN's met1
+  line now ends at column 9 (x = 4.735), which leaves the right end of B's line
+  free of it. The link needs the inner N contacts 0.015 lower, for its li1
+  spacing to them.
+* The B via of column 8 sits 0.21 left of its gate, at x = 3.95, where its pad
+  clears a router's via on CIN at x = 4.37.
+* CIN's label moves onto the link, at the pin grid point (5.29, 0.85).
+
+The on-track via sites of each pin, counted from the LEF by
+
+.. code-block:: sh
+
+   python3 -m stiltra pin-access lef/sc8/stiltra_sc8__fa28_1.lef \
+       --techlef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef \
+       --tracks $FLOW_HOME/platforms/sky130hd/make_tracks.tcl
+
+on the LEF before the rework and on the one now committed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - pin
+     - before
+     - after
+     - sites after, x and y in um
+   * - A
+     - 5
+     - 5
+     - (2.53, 0.85) (3.45, 0.85) (4.37, 0.85) (5.75, 0.85) (6.21, 0.85)
+   * - B
+     - 1
+     - 3
+     - (1.15, 1.53) (5.75, 1.53) (6.21, 1.53)
+   * - CIN
+     - 1
+     - 2
+     - (3.45, 1.87) (4.37, 1.87)
+   * - COUT
+     - 2
+     - 2
+     - (0.23, 0.51) (0.23, 2.21)
+   * - SUM
+     - 2
+     - 2
+     - (7.13, 0.51) (7.13, 2.21)
+
+B has no site from x = 1.61 to 4.83, under CIN's line, nor at 5.29, over gate
+10's pad on the cn track. CIN has no more than two because its other track
+points fall within 0.14 um of the P-side pads above it or of B's pads below.
 
 stiltra_sc8__fatg_1
 -------------------
