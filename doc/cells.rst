@@ -292,9 +292,48 @@ would have to share strips between contacts and crossing nets, which this
 drawing does not try.
 
 The met1 lines of x, xn, B and bn and of cb and ab run over much of the
-pins' li1, so the pins offer a router few places for a via. The count of
-on-track via sites per pin waits for the count script of the sc8 block, and
-the cell stays in signoff/pending until it is measured.
+pins' li1, so the pins offer a router few places for a via. A and SUM, which
+are li1 alone otherwise, therefore each have a short met1 line of their own
+on a stretch of a router's met1 track that no other line uses. A's runs at
+y = 0.85 from x = 4.67 to 5.435, between the ends of x's and B's lines on the
+0.865 track, with its via on column 8's strip. SUM's runs at y = 1.19 from
+x = 0.53 to its lane, left of the lines that cross the lane, with its via on
+the lane. Nothing else moved. The on-track via sites, counted by
+``python3 -m stiltra pin-access`` as for fa28_1, before and after these two
+lines:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - pin
+     - before
+     - after
+     - sites after, x and y in um
+   * - A
+     - 1
+     - 2
+     - (4.83, 0.85) (5.29, 0.85)
+   * - B
+     - 4
+     - 4
+     - (5.75, 0.85) (6.21, 0.85) (6.67, 0.85) (8.51, 0.85)
+   * - CIN
+     - 2
+     - 2
+     - (0.69, 1.53) (0.69, 1.87)
+   * - COUT
+     - 2
+     - 2
+     - (3.45, 0.51) (3.45, 2.21)
+   * - SUM
+     - 1
+     - 3
+     - (0.69, 1.19) (1.15, 1.19) (2.07, 1.87)
+
+SUM's lane crosses every track, but a via pad at (2.07, 1.19) comes within
+0.125 um of the x and xn lines on the tracks at 0.865 and 1.515, which sit
+0.015 off the router's, so the lane alone reaches only the track at 1.87.
 
 stiltra_sc8__ha_1
 -----------------

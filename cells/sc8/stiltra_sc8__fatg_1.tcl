@@ -231,6 +231,19 @@ foreach {net bus x} $vias {
 draw::rect metal1 [expr {$at(k4) + 0.145}] [expr {$track(T2) - 0.07}] [expr {$at(k5) - 0.145}] [expr {$track(T3) + 0.07}]
 draw::rect metal1 [expr {$at(q0) - 0.07}] $track(T0) [expr {$at(q0) + 0.07}] $track(T5)
 
+# A and SUM get short met1 lines of their own on a router's met1 track, each
+# in a stretch that no other line uses, and with a via on their li1. They
+# give a router two via sites each, where li1 alone gave one: A at x = 4.83
+# and 5.29, between the ends of x's and B's lines on T1, and SUM at 0.69 and
+# 1.15, left of the lines that cross its lane.
+proc own_line {x y from to} {
+    draw::square viali $x $y
+    draw::rect metal1 [expr {$from - 0.16}] [expr {$y - 0.07}] [expr {$to + 0.145}] [expr {$y + 0.07}]
+    draw::via_pad $x $y
+}
+own_line $at(k8) [expr {$template::pins_y_first + 2 * $template::pins_y_pitch}] [column 10] [column 11]
+own_line $at(sum) $track(T2) [column 1] $at(sum)
+
 # Nitride over both rows of gate contacts
 draw::hint NPC [expr {$at(k1) - 0.185}] [expr {$low - 0.185}] [expr {$at(k12) + 0.185}] [expr {$high + 0.185}]
 
