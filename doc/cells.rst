@@ -331,9 +331,10 @@ lines:
      - 3
      - (0.69, 1.19) (1.15, 1.19) (2.07, 1.87)
 
-SUM's lane crosses every track, but a via pad at (2.07, 1.19) comes within
-0.125 um of the x and xn lines on the tracks at 0.865 and 1.515, which sit
-0.015 off the router's, so the lane alone reaches only the track at 1.87.
+On its lane alone SUM had the one site at y = 1.87. Lines of other nets
+cross the lane on four of the other tracks, and a via pad on the fifth, at
+(2.07, 1.19), comes within 0.125 um of the x and xn lines at 0.865 and 1.515,
+which sit 0.015 off the router's tracks.
 
 stiltra_sc8__ha_1
 -----------------
