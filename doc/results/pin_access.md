@@ -10,15 +10,15 @@ from every other met1 shape of the cell, rails included. The library's goal is t
 | cell | pin | sites | at (um) |
 |---|---|---|---|
 | stiltra_sc8__fa28_1 | A | 5 | (2.53, 0.85) (3.45, 0.85) (4.37, 0.85) (5.75, 0.85) (6.21, 0.85) |
-| stiltra_sc8__fa28_1 | B | 1 | (1.15, 1.53) |
-| stiltra_sc8__fa28_1 | CIN | 1 | (3.45, 1.87) |
+| stiltra_sc8__fa28_1 | B | 3 | (1.15, 1.53) (5.75, 1.53) (6.21, 1.53) |
+| stiltra_sc8__fa28_1 | CIN | 2 | (3.45, 1.87) (4.37, 1.87) |
 | stiltra_sc8__fa28_1 | COUT | 2 | (0.23, 0.51) (0.23, 2.21) |
 | stiltra_sc8__fa28_1 | SUM | 2 | (7.13, 0.51) (7.13, 2.21) |
-| stiltra_sc8__fatg_1 | A | 1 | (4.83, 0.85) |
+| stiltra_sc8__fatg_1 | A | 2 | (4.83, 0.85) (5.29, 0.85) |
 | stiltra_sc8__fatg_1 | B | 4 | (5.75, 0.85) (6.21, 0.85) (6.67, 0.85) (8.51, 0.85) |
 | stiltra_sc8__fatg_1 | CIN | 2 | (0.69, 1.53) (0.69, 1.87) |
 | stiltra_sc8__fatg_1 | COUT | 2 | (3.45, 0.51) (3.45, 2.21) |
-| stiltra_sc8__fatg_1 | SUM | 1 | (2.07, 1.87) |
+| stiltra_sc8__fatg_1 | SUM | 3 | (0.69, 1.19) (1.15, 1.19) (2.07, 1.87) |
 | stiltra_sc8__ha_1 | A | 5 | (1.61, 1.19) (2.07, 1.19) (2.53, 1.19) (2.99, 1.19) (3.45, 1.53) |
 | stiltra_sc8__ha_1 | B | 2 | (2.07, 1.53) (2.53, 1.53) |
 | stiltra_sc8__ha_1 | COUT | 6 | (0.23, 0.51) (0.23, 0.85) (0.23, 1.19) (0.23, 1.53) (0.23, 1.87) (0.23, 2.21) |
@@ -28,13 +28,9 @@ from every other met1 shape of the cell, rails included. The library's goal is t
 
 ## Pins under the goal
 
-6 pins offer fewer than two sites. Each has a row in signoff/pending.
+2 pins offer fewer than two sites. Each has a row in signoff/pending.
 
 | cell | pin | sites |
 |---|---|---|
 | stiltra_sc8__inv_1 | A | 0 |
-| stiltra_sc8__fa28_1 | B | 1 |
-| stiltra_sc8__fa28_1 | CIN | 1 |
-| stiltra_sc8__fatg_1 | A | 1 |
-| stiltra_sc8__fatg_1 | SUM | 1 |
 | stiltra_sc8__inv_1 | Y | 1 |
