@@ -3,7 +3,8 @@ import tomllib
 from pathlib import Path
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()*+']))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])(?![0-9A-Za-z_])|([!&|^()*+']))")
+CONSTANTS = {"0": "1'b0", "1": "1'b1"}
 
 
 class ModelError(ValueError):
@@ -35,8 +36,13 @@ def _tokens(function):
         match = TOKEN.match(text, position)
         if not match:
             raise ModelError(f"can't read {function!r} at {text[position:].strip()!r}")
-        name, operator = match.groups()
-        tokens.append(("name", name) if name else ("op", operator))
+        name, constant, operator = match.groups()
+        if name:
+            tokens.append(("name", name))
+        elif constant:
+            tokens.append(("constant", constant))
+        else:
+            tokens.append(("op", operator))
         position = match.end()
     return tokens
 
@@ -81,7 +87,7 @@ class _Parser:
             kind, value = self.peek()
             if (kind, value) in (("op", "&"), ("op", "*")):
                 self.take()
-            elif not (kind == "name" or (kind, value) in (("op", "!"), ("op", "("))):
+            elif not (kind in ("name", "constant") or (kind, value) in (("op", "!"), ("op", "("))):
                 break
             terms.append(self.exclusive())
         return terms[0] if len(terms) == 1 else ("&", terms)
@@ -109,6 +115,8 @@ class _Parser:
             if value not in self.inputs:
                 raise ModelError(f"{self.function!r} names {value}, which is no input")
             return value
+        if kind == "constant":
+            return ("constant", value)
         if value == "(":
             node = self.either()
             if self.take() != ("op", ")"):
@@ -123,6 +131,8 @@ def _emit(node, parent=None):
     if isinstance(node, str):
         return node
     operator, inner = node
+    if operator == "constant":
+        return CONSTANTS[inner]
     if operator == "()":
         return _emit(inner, parent)
     if operator == "~":

@@ -79,6 +79,10 @@ def test_missing_subckt():
     ("A B", "A & B"),
     ("A+B*CIN", "A | (B & CIN)"),
     ("A'", "~A"),
+    ("1", "1'b1"),
+    ("0", "1'b0"),
+    ("!0", "~1'b0"),
+    ("A&1", "A & 1'b1"),
 ])
 def test_translation(function, expected):
     assert to_verilog(function, INPUTS) == expected
@@ -94,6 +98,9 @@ def test_translation(function, expected):
     ("A%B", "can't read"),
     ("A&", "an operand is missing"),
     ("A&B;", "can't read"),
+    ("2", "can't read"),
+    ("10", "can't read"),
+    ("1A", "can't read"),
 ])
 def test_translation_refuses(function, message):
     with pytest.raises(ModelError, match=message):
@@ -121,6 +128,27 @@ def test_liberty_precedence_kept(tmp_path):
     table = simulate(tmp_path, "stiltra_case__mix", ["A", "B", "CIN", "Y"], {"Y": "A&B^CIN"})
     for a, b, c in itertools.product((0, 1), repeat=3):
         assert table[a, b, c] == (a & (b ^ c),), (a, b, c)
+
+
+def test_tie_simulates(tmp_path):
+    cell = "stiltra_case__tie"
+    source = tmp_path / f"{cell}.v"
+    source.write_text(model(cell, ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"], {"HI": "1", "LO": "0"}))
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join([
+        "module bench;",
+        "    wire HI, LO;",
+        f"    {cell} device (.HI(HI), .LO(LO));",
+        '    initial #1 $display("%b %b", HI, LO);',
+        "endmodule",
+        "",
+    ]))
+    binary = tmp_path / "bench.vvp"
+    build = subprocess.run(["iverilog", "-o", str(binary), str(source), str(bench)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    assert run.stdout.split() == ["1", "0"]
 
 
 def test_function_for_no_port():
