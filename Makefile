@@ -29,6 +29,13 @@ $(foreach template,$(TEMPLATES),\
 # Views of every listed cell
 views_of = $(foreach template,$(TEMPLATES),$(CELLS_$(template):%=build/$(1)/$(template)/%.$(2)))
 MAG := $(call views_of,mag,mag)
+
+# Retargeter sources off the cell list. They are drawn like the listed cells
+# but have no schematic, LEF or model, and the sign-off does not judge them.
+# The sc8 filler would equal the kit's fill_1 in every layer that 'original'
+# compares, so sc8 rows take the kit's fillers (README, The sc8 filler).
+SOURCES_sc8 := stiltra_sc8__fill_1
+SOURCE_MAG := $(foreach template,$(TEMPLATES),$(SOURCES_$(template):%=build/mag/$(template)/%.mag))
 SCHEMATIC := $(call views_of,schematic,spice)
 LEF := $(call views_of,lef,lef)
 VERILOG := $(call views_of,verilog,v)
@@ -47,7 +54,7 @@ PACKAGES := numpy networkx ortools pytest klayout
 # sc16 site and routing tracks, written from the template
 SC16_PLATFORM := build/lef/sc16/stiltra16_site.lef build/flow/sc16/tracks.tcl
 
-all: cells $(LEF) $(VERILOG) $(SC16_PLATFORM)
+all: cells $(SOURCE_MAG) $(LEF) $(VERILOG) $(SC16_PLATFORM)
 
 cells: $(MAG) $(SCHEMATIC)
 

@@ -131,6 +131,21 @@ proc draw::gate_column {left n_top p_bottom} {
     rect poly $left $pt $right [expr {$pt + 0.13}]
 }
 
+# A gate contact at x, y on a poly pad that reaches sideways to the gate
+# whose left edge is stem. The pad holds the contact by 0.05 across and 0.08
+# along the gap (licon.8, licon.8a).
+proc draw::gate_contact {x y stem} {
+    set right [expr {$stem + $template::devices_length}]
+    rect poly [expr {min($x - 0.135, $stem)}] [expr {$y - 0.165}] \
+        [expr {max($x + 0.135, $right)}] [expr {$y + 0.165}]
+    square polycont $x $y
+}
+
+# A vertical li1 strip one contact wide
+proc draw::strip {x y1 y2} {
+    rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
 # A column of diffusion contacts centred on x, between y1 and y2
 proc draw::contacts {layer x y1 y2} {
     variable contact

@@ -44,3 +44,12 @@ def test_garbled_cell_list_stops_make(tmp_path):
     assert run.returncode != 0
     assert "the cell list of signoff/sc8.toml can't be read" in run.stderr
     assert "not readable as TOML" in run.stderr
+
+
+def test_filler_is_drawn_by_all():
+    # -W takes the drawing as changed, so that -n prints what all would rebuild
+    run = make("-n", "-W", "cells/sc8/stiltra_sc8__fill_1.tcl", "all")
+    assert run.returncode == 0, run.stderr
+    assert "OUT=build/mag/sc8/stiltra_sc8__fill_1.mag" in run.stdout
+    assert "build/lef/sc8/stiltra_sc8__fill_1.lef" not in run.stdout
+    assert "build/schematic/sc8/stiltra_sc8__fill_1.spice" not in run.stdout

@@ -16,6 +16,10 @@ FUNCTIONS = tomllib.loads((ROOT / "cells" / "sc8" / "functions.toml").read_text(
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 DEVICES = {
     "stiltra_sc8__inv_1": 2,
+    "stiltra_sc8__inv_2": 2,
+    "stiltra_sc8__buf_1": 4,
+    "stiltra_sc8__buf_2": 4,
+    "stiltra_sc8__tie_1": 2,
     "stiltra_sc8__tap_1": 0,
     "stiltra_sc8__fa28_1": 28,
     "stiltra_sc8__ha_1": 14,
@@ -165,6 +169,50 @@ def test_ha_widths_and_nets(netlists):
 def test_fatg_widths_and_nets(netlists):
     _, _, devices = netlists["stiltra_sc8__fatg_1"]
     check_columns(devices, FATG_COLUMNS, ())
+
+
+# Row cells: each device with its gate, the nets on its two diffusion ends
+# and its width. A two-finger output is one device of the whole width, as
+# LVS merges the drawn fingers.
+SMALL_CELLS = {
+    "stiltra_sc8__inv_2": """
+MN1 A Y VGND 1.30
+MP1 A Y VPWR 2.00
+""",
+    "stiltra_sc8__buf_1": """
+MN1 A  an VGND 0.52
+MP1 A  an VPWR 0.79
+MN2 an X  VGND 0.52
+MP2 an X  VPWR 0.79
+""",
+    "stiltra_sc8__buf_2": """
+MN1 A  an VGND 0.65
+MP1 A  an VPWR 1.00
+MN2 an X  VGND 1.30
+MP2 an X  VPWR 2.00
+""",
+    "stiltra_sc8__tie_1": """
+MN1 HI LO VGND 0.42
+MP1 LO HI VPWR 0.63
+""",
+}
+
+
+@pytest.mark.parametrize("name", sorted(SMALL_CELLS))
+def test_row_cell_devices(netlists, name):
+    _, _, devices = netlists[name]
+    rows = [row.split() for row in SMALL_CELLS[name].strip().splitlines()]
+    assert sorted(devices) == sorted(row[0] for row in rows)
+    for device, gate, one, two, width in rows:
+        (drain, found_gate, source, body), model, params = devices[device]
+        if device.startswith("MN"):
+            expected = ("VNB", "sky130_fd_pr__nfet_01v8")
+        else:
+            expected = ("VPB", "sky130_fd_pr__pfet_01v8_hvt")
+        assert (found_gate, {drain, source}, (body, model)) == (gate, {one, two}, expected)
+        assert float(params["W"]) == pytest.approx(float(width))
+        assert float(params["L"]) == pytest.approx(0.15)
+        assert (params["nf"], params["m"]) == ("1", "1")
 
 
 def test_missing_schematic_fails(tmp_path):
