@@ -32,6 +32,22 @@ unithd sites of 0.46 um, and every sc8 cell is 2.72 um tall.
      - 2
      - 3
      - sky130_fd_sc_hd__inv_1, 3
+   * - stiltra_sc8__inv_2
+     - 2
+     - 3
+     - sky130_fd_sc_hd__inv_2, 3
+   * - stiltra_sc8__buf_1
+     - 4
+     - 3
+     - sky130_fd_sc_hd__buf_1, 3
+   * - stiltra_sc8__buf_2
+     - 4
+     - 4
+     - sky130_fd_sc_hd__buf_2, 4
+   * - stiltra_sc8__tie_1
+     - 2
+     - 3
+     - sky130_fd_sc_hd__conb_1, 3
    * - stiltra_sc8__tap_1
      - 0
      - 1
@@ -39,7 +55,13 @@ unithd sites of 0.46 um, and every sc8 cell is 2.72 um tall.
 
 The site counts are the cells' widths as `signoff run signoff/sc8.toml`
 measures them (its figures line gives each area). The kit's are the SIZE lines
-of its LEF.
+of its LEF. The sc8 filler, stiltra_sc8__fill_1, is drawn too but is not on
+the cell list, for the reason in its section below.
+
+The schematic holds a two-finger output as one device of the whole width,
+since the circuit is one transistor of that width and LVS merges the drawn
+fingers. So inv_2 has 2 devices and buf_2 has 4, where the plan's cell table
+counts 3 and 6.
 
 stiltra_sc8__fa28_1
 -------------------
@@ -316,8 +338,184 @@ stiltra_sc8__inv_1
 ------------------
 
 A 0.65 um nfet and a 1.00 um pfet_01v8_hvt on one gate, in three sites as
-the kit's inv_1. The gate contact sits left of the devices in the gap, and
-the output strip runs up the right side between the two drain contacts.
+the kit's inv_1. The source contacts sit left of the gate and the drain
+contacts right of it. The gate contact is at the cell's left end in the gap,
+where a poly pad reaches it from the gate, and the A strip runs up the left
+pin column over four met1 tracks, from y = 0.425 to 1.615, 0.17 um clear of
+the source strips. The output strip is widened from the drain contacts to the
+right pin column over the whole height between the li1 rails.
+
+The first drawing put the gate contact between two met1 tracks and the output
+strip between two pin columns, so A offered a router no via site and Y one.
+The redrawn cell keeps the devices and the three sites and gives A 4 sites
+and Y 6. The kit's inv_1 offers none for either pin by the same count.
+
+Row cells and their pins
+------------------------
+
+Each signal pin should offer a router at least two on-track via sites, the
+library goal of the architecture (section Drawing conventions of the source
+cells). We count them from the LEF with ``python3 -m stiltra pin-access``, at
+the sky130hd tracks and with the pads of its technology LEF. The table gives
+our row cells beside the kit's cells of the same size, both counted by that
+command on the committed LEF and on the kit's sky130_fd_sc_hd.lef.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 12 30 22
+
+   * - cell
+     - pin
+     - sites
+     - at x (um)
+     - kit's cell, sites
+   * - stiltra_sc8__inv_1
+     - A
+     - 4
+     - 0.23
+     - inv_1, 0
+   * - stiltra_sc8__inv_1
+     - Y
+     - 6
+     - 1.15
+     - inv_1, 0
+   * - stiltra_sc8__inv_2
+     - A
+     - 2
+     - 0.23 and 1.15
+     - inv_2, 1
+   * - stiltra_sc8__inv_2
+     - Y
+     - 6
+     - 0.69
+     - inv_2, 6
+   * - stiltra_sc8__buf_1
+     - A
+     - 2
+     - 0.23 and 0.69
+     - buf_1, 1
+   * - stiltra_sc8__buf_1
+     - X
+     - 6
+     - 1.15
+     - buf_1, 3
+   * - stiltra_sc8__buf_2
+     - A
+     - 2
+     - 0.69
+     - buf_2, 1
+   * - stiltra_sc8__buf_2
+     - X
+     - 3
+     - 1.15
+     - buf_2, 3
+   * - stiltra_sc8__tie_1
+     - HI
+     - 4
+     - 0.23
+     - conb_1, 4
+   * - stiltra_sc8__tie_1
+     - LO
+     - 4
+     - 1.15
+     - conb_1, 4
+
+All these cells keep their supplies on the rails only, so the pads have to
+clear the rails alone unless the cell has met1 of its own. buf_1 and buf_2
+have, and their sections say which pads it costs.
+
+stiltra_sc8__inv_2
+------------------
+
+The inverter at twice inv_1's drive: two 0.65 um nfet fingers and two 1.00
+um pfet_01v8_hvt fingers, in three sites as the kit's inv_2. The schematic
+holds one nfet of 1.30 um and one pfet of 2.00 um.
+
+The fingers share the drain in the middle column, x = 0.69, which is a pin
+column, so the Y strip gives a site on each of the six met1 tracks between the
+rails. The sources at x = 0.26 and 1.12 go to the rails. The chain reaches
+0.135 um from each cell side, half the diffusion spacing, which leaves no room
+for the gate contact beside the chain. A poly bar in the gap joins the two
+gates under the Y strip and ends in a gate contact at each cell end, and each
+contact's li1 covers a pin column on the track at y = 1.19. The two li1 pieces
+are one pin in the LEF, so A offers two sites where a single contact would
+give one.
+
+stiltra_sc8__buf_1
+------------------
+
+An inverter from A to an and a second one from an to X, in three sites as the
+kit's buf_1. Both stages are 0.52 um nfets and 0.79 um pfet_01v8_hvt, the
+kit's buf_1 sizes, in one chain: an, the A gate, the shared rail contact, the
+an gate and X, at x = 0.26, 0.69 and 1.12 for the contacts. A narrower first
+stage would need a step in the chain that the three sites don't hold (the
+0.075 um poly spacing to the step on one side and the 0.25 um diffusion
+extension past the gate on the other), and at full width the gap holds only
+one row of gate contacts.
+
+The narrower bands leave the gap room for three li1 rows. an leaves its drain
+contacts at the left end and runs round the A contact in the rows at
+y = 0.85 and 1.53 to the an gate contact on the output column. A sits
+between them on the track at y = 1.19, on li1 across the pin columns
+x = 0.23 and 0.69. To let the an rows pass, the N contacts sit low and the P
+contacts high, and X joins its N and P drains with a met1 strap on the
+output column. The strap is 0.14 um wide between its mcon pads, so that the
+router's via1 pad on A at x = 0.69 keeps 0.14 um from it, and it gives X a
+met1 site on all six tracks.
+
+stiltra_sc8__buf_2
+------------------
+
+A buffer with a two-finger output stage, in four sites as the kit's buf_2.
+The first stage is a 0.65 um nfet and a 1.00 um pfet_01v8_hvt, and the
+output is two fingers of each, which the schematic holds as 1.30 and 2.00
+um. The chain runs an, the A gate, the shared rail contact, an, X, an and
+the end rail contact, with contacts at x = 0.275, 0.705, 1.135 and 1.565.
+
+The first stage is at full width, like the output. A narrower one would need
+0.045 um more between the A gate and the first output finger than four sites
+hold, for the same reason as in buf_1. So the gap holds one row of gate
+contacts, at y = 1.16. A poly bar under the X strip joins the output gates,
+and their contact sits at the right end. an reaches it on met1: a strap from
+its N drain at the left end up to a line on the track at y = 1.53, and along
+that line to the right end. A's contact sits on its gate, and A's li1 runs
+up the pin column x = 0.69 over the tracks at y = 0.85 and 1.19, where the
+shared rail contact has a single low contact in N and starts high in P. The
+an strap holds its mcon by 0.03 um sideways and 0.06 um along it, so that a
+via1 pad on A keeps 0.14 um from it.
+
+X is widened to its pin column next to the bands only. The an line takes
+the track at y = 1.53 from X, and a wider strip near the output gate contact
+would come within the li1 spacing of it, so X offers three sites, at
+y = 0.51, 1.87 and 2.21.
+
+stiltra_sc8__tie_1
+------------------
+
+The tie cell gives a constant high on HI and a constant low on LO through a
+transistor each, so that no gate of the block connects to a rail directly.
+It is a cross-coupled pair: a 0.63 um pfet_01v8_hvt pulls HI up with its
+gate on LO, and a 0.42 um nfet pulls LO down with its gate on HI. Three
+sites, as the kit's conb_1, which ties its outputs to the rails through two
+short poly resistors instead.
+
+We chose the pair over a diode-connected device for each output, which needs
+four devices, because two suffice and the pair has only one state that a
+device holds. HI's only DC paths are the pfet's channel to VPWR and its
+drain junction to the n-well, so at DC HI is at VPWR, the nfet is on and LO
+is at VGND. In the other state, HI low and LO high, both devices are off and
+nothing holds it: the pfet's leakage and junction pull HI up, and the nfet's
+pull LO down. At power-up both nodes start low, so the pfet conducts from the start
+and HI follows VPWR. The sign-off's logic check finds HI high and LO low at
+each corner of signoff/sc8.toml.
+
+The devices sit on one gate column, split in the gap. The N gate ends in a
+contact on a low row at the left and the P gate in one on a high row at the
+right, with 0.255 um of poly spacing between their pads, which the narrow
+bands allow. HI runs from the P drain at the left down to the N gate contact
+and is widened to the left pin column, and LO runs from the N drain at the
+right up to the P gate contact and is widened to the right pin column. Each
+offers four sites.
 
 stiltra_sc8__tap_1
 ------------------
@@ -327,3 +525,20 @@ VGND and VPWR only. A contact column of psubdiff under the ground rail and of
 nsubdiff under the power rail, crossed by no poly, ties the wells to the
 rails. Its implant bands are swapped against the template's, and
 doc/templates.rst explains how they meet the neighbours' bands.
+
+The sc8 filler
+--------------
+
+stiltra_sc8__fill_1 is one site of rails and nothing else: the met1 and li1
+rails with their mcon, the n-well, the implant and threshold bands of the
+template and the four supply ports of the kit's fillers, with no diffusion,
+poly or nitride. It is the retargeter's source for stiltra_sc16__fill_1.
+
+It is not on the sc8 cell list. In diffusion, poly and first metal, the
+layers that the sign-off's 'original' check compares, it is exactly
+sky130_fd_sc_hd__fill_1, so it would be a copy of a kit cell in our library,
+and sc8 rows take the kit's fill cells instead (design review R14). The check
+itself leaves cells with no device out, as its note says, so it would not
+have caught this. `make` draws the filler into build/mag/sc8/ beside the
+listed cells, and nothing else is built or signed off for it. Its sign-off
+comes with stiltra_sc16__fill_1.

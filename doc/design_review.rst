@@ -241,8 +241,9 @@ scale as the first review's.
      - sc8 rows use the kit's fill cells. The rails-only sc8 filler is only
        the retargeter's source for stiltra_sc16__fill_1 and stays off the
        sc8 cell list.
-     - Not covered yet: the sc8 filler and the routed sc8 block come with
-       the sc8 block (sc8:routed, stiltra:cell:stiltra_sc8__fill_1).
+     - In part: the rails-only sc8 filler is drawn off the cell list
+       (Cells, section The sc8 filler). The routed sc8 block with the kit's
+       fill cells is not built yet (sc8:routed).
    * - R15
      - signoff/sc8.toml names four corners, and the sign-off judges Liberty
        at every corner that a configuration names. Six template-corners at

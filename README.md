@@ -12,9 +12,17 @@ The plan is in the architecture document and its design review. The project's re
 | stiltra_sc8__fatg_1 | transmission-gate full adder with restoring inverters, 24 transistors | 20 | 25.02 |
 | stiltra_sc8__ha_1 | half adder, NAND2 and OAI21 with output inverters | 10 | 12.51 |
 | stiltra_sc8__inv_1 | inverter | 3 | 3.75 |
+| stiltra_sc8__inv_2 | inverter, two-finger output | 3 | 3.75 |
+| stiltra_sc8__buf_1 | buffer | 3 | 3.75 |
+| stiltra_sc8__buf_2 | buffer, two-finger output stage | 4 | 5.00 |
+| stiltra_sc8__tie_1 | tie high and low (HI, LO) | 3 | 3.75 |
 | stiltra_sc8__tap_1 | well and substrate tap | 1 | 1.25 |
 
-The areas are the figures of `signoff run signoff/sc8.toml` in `.ci/run` (doc/results/ci.md names the commit). fatg_1 is four sites over its goal of sky130_fd_sc_hd__fa_1's 16, and that stands in signoff/pending. doc/cells.rst describes each cell, and templates/sc16.toml, lef/sc16/ and flow/sc16/ hold the sc16 template, whose rail width comes from the study in doc/results/rail.md. Everything else of the plan is listed in signoff/pending with its reason.
+The areas are the figures of `signoff run signoff/sc8.toml` in `.ci/run` (doc/results/ci.md names the commit). Those of inv_2, buf_1, buf_2 and tie_1 come from `signoff run signoff/sc8.toml --only drc,lvs,pex,lef,original,abutment,logic,rebuilt` on the commit that added them, commit af6ab30, until a CI run is recorded for them. fatg_1 is four sites over its goal of sky130_fd_sc_hd__fa_1's 16, and that stands in signoff/pending. doc/cells.rst describes each cell, and templates/sc16.toml, lef/sc16/ and flow/sc16/ hold the sc16 template, whose rail width comes from the study in doc/results/rail.md. Everything else of the plan is listed in signoff/pending with its reason.
+
+## The sc8 filler
+
+cells/sc8/stiltra_sc8__fill_1.tcl draws a one-site filler of rails alone, the source from which the retargeter will make stiltra_sc16__fill_1. It is not on the sc8 cell list. In diffusion, poly and first metal, which the sign-off's 'original' check compares, it is exactly sky130_fd_sc_hd__fill_1, so sc8 rows take the kit's fill cells instead (design review R14). `make` draws it with the listed cells, from the list SOURCES_sc8 in the Makefile, and builds and signs off nothing else for it.
 
 ## Two commands
 
