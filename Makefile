@@ -34,6 +34,13 @@ $(foreach template,$(TEMPLATES),\
 # Views of every listed cell
 views_of = $(foreach template,$(TEMPLATES),$(CELLS_$(template):%=build/$(1)/$(template)/%.$(2)))
 MAG := $(call views_of,mag,mag)
+
+# Retargeter sources off the cell list. They are drawn like the listed cells
+# but have no schematic, LEF or model, and the sign-off does not judge them.
+# The sc8 filler would equal the kit's fill_1 in every layer that 'original'
+# compares, so sc8 rows take the kit's fillers (README, The sc8 filler).
+SOURCES_sc8 := stiltra_sc8__fill_1
+SOURCE_MAG := $(foreach template,$(TEMPLATES),$(SOURCES_$(template):%=build/mag/$(template)/%.mag))
 SCHEMATIC := $(call views_of,schematic,spice)
 LEF := $(call views_of,lef,lef)
 VERILOG := $(call views_of,verilog,v)
@@ -55,7 +62,7 @@ SC16_PLATFORM := build/lef/sc16/stiltra16_site.lef build/flow/sc16/tracks.tcl
 # The sc8 block's netlist, which is also a committed view
 BLOCK_NETLIST_sc8 := build/verilog/blocks/stiltra_sc8_block.v
 
-all: cells $(LEF) $(VERILOG) $(SC16_PLATFORM) block-sc8
+all: cells $(SOURCE_MAG) $(LEF) $(VERILOG) $(SC16_PLATFORM) block-sc8
 
 cells: $(MAG) $(SCHEMATIC)
 

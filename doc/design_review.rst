@@ -250,7 +250,8 @@ scale as the first review's.
      - The sc8 block fills its rows with sky130_fd_sc_hd__fill_1, 2, 4
        and 8 (flow/sc8/block.tcl), and its GDS passes DRC and LVS in the
        routed check of ``signoff run signoff/sc8.toml``. The rails-only
-       sc8 filler is not drawn yet (stiltra:cell:stiltra_sc8__fill_1).
+       sc8 filler is drawn off the cell list (Cells, section The sc8
+       filler).
    * - R15
      - signoff/sc8.toml names four corners, and the sign-off judges Liberty
        at every corner that a configuration names. Six template-corners at

@@ -60,3 +60,12 @@ def test_missing_kit_layout_is_named(tmp_path):
     run = make(kit_gds, f"PDK_ROOT={tmp_path}")
     assert run.returncode != 0
     assert f"the kit's cell layout {kit_gds} is missing" in run.stderr
+
+
+def test_filler_is_drawn_by_all():
+    # -W takes the drawing as changed, so that -n prints what all would rebuild
+    run = make("-n", "-W", "cells/sc8/stiltra_sc8__fill_1.tcl", "all")
+    assert run.returncode == 0, run.stderr
+    assert "OUT=build/mag/sc8/stiltra_sc8__fill_1.mag" in run.stdout
+    assert "build/lef/sc8/stiltra_sc8__fill_1.lef" not in run.stdout
+    assert "build/schematic/sc8/stiltra_sc8__fill_1.spice" not in run.stdout
