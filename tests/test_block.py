@@ -20,10 +20,9 @@ KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK"
 LISTED = cells(CONFIG)
 TAP = "stiltra_sc8__tap_1"
 
-# The new cells. Until their drawn models land, tests/cases/block
-# holds stand-ins, so that the whole design is simulated already.
-NEW_CELLS = ["stiltra_sc8__inv_2", "stiltra_sc8__buf_1", "stiltra_sc8__buf_2", "stiltra_sc8__tie_1"]
-FULL = LISTED + [cell for cell in NEW_CELLS if cell not in LISTED]
+# A library of one inverter and no tie, which takes the generator's other
+# registers and drivers
+SMALL = ["stiltra_sc8__fa28_1", "stiltra_sc8__fatg_1", "stiltra_sc8__ha_1", "stiltra_sc8__inv_1", TAP]
 
 SEED = 20261216
 RANDOM_VECTORS = 200
@@ -89,10 +88,10 @@ def test_tap_goes_to_the_flow(tmp_path):
     assert f"lef/{TAP}.lef" in tcl and f"build/mag/sc8/{TAP}.mag" in tcl
 
 
-def test_full_library_places_every_cell(tmp_path):
-    text = block.netlist(block.plan(config_with(tmp_path, FULL)), "sc8.toml")
+def test_listed_library_places_every_cell(tmp_path):
+    text = block.netlist(block.plan(config_with(tmp_path, LISTED)), "sc8.toml")
     used = masters(text)
-    assert set(FULL) - {TAP} <= used
+    assert set(LISTED) - {TAP} <= used
     assert {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__sdfxtp_1"} <= used
     assert "sky130_fd_sc_hd__dfxtp_1" not in used
     # one tie beside each register
@@ -103,7 +102,7 @@ def test_full_library_places_every_cell(tmp_path):
 @pytest.mark.parametrize("order", [["stiltra_sc8__inv_1", "stiltra_sc8__inv_2"],
                                    ["stiltra_sc8__inv_2", "stiltra_sc8__inv_1"]])
 def test_smallest_drive_feeds_register(tmp_path, order):
-    names = [name for name in LISTED if name != "stiltra_sc8__inv_1"] + order
+    names = [name for name in LISTED if name not in order] + order
     text = block.netlist(block.plan(config_with(tmp_path, names)), "sc8.toml")
     placed = {name: master for master, name in instances(text)}
     assert placed["b0_in"] == "stiltra_sc8__inv_1"
@@ -135,7 +134,7 @@ def test_first_line_names_generator(tmp_path):
     (["stiltra_sc8__ha_2"], "stiltra_sc8__ha_2"),
 ])
 def test_row_cell_without_place_is_named(tmp_path, extra, named):
-    config = config_with(tmp_path, LISTED + extra)
+    config = config_with(tmp_path, LISTED + [name for name in extra if name not in LISTED])
     with pytest.raises(block.BlockError, match=rf"row cell {named} has no place in the block"):
         block.plan(config)
 
@@ -189,13 +188,13 @@ def test_missing_configuration(tmp_path):
 
 
 def test_abstract_with_other_ports(tmp_path):
-    config = config_with(tmp_path, LISTED + ["stiltra_sc8__buf_1"], {"stiltra_sc8__buf_1": "buffer_with_y.lef"})
+    config = config_with(tmp_path, LISTED, {"stiltra_sc8__buf_1": "buffer_with_y.lef"})
     with pytest.raises(block.BlockError, match=r"stiltra_sc8__buf_1 has inputs \['A'\] and outputs \['Y'\]"):
         block.plan(config)
 
 
 def test_abstract_with_inout_signal(tmp_path):
-    config = config_with(tmp_path, LISTED + ["stiltra_sc8__buf_1"], {"stiltra_sc8__buf_1": "buffer_inout.lef"})
+    config = config_with(tmp_path, LISTED, {"stiltra_sc8__buf_1": "buffer_inout.lef"})
     with pytest.raises(block.BlockError, match="signal pin X of stiltra_sc8__buf_1 is neither INPUT nor OUTPUT"):
         block.plan(config)
 
@@ -296,11 +295,11 @@ def mismatches(results):
 
 
 def planned(tmp_path, which):
-    names = LISTED if which == "listed" else FULL
+    names = LISTED if which == "listed" else SMALL
     return block.plan(config_with(tmp_path, names)), models(tmp_path, names)
 
 
-@pytest.mark.parametrize("which", ["listed", "full"])
+@pytest.mark.parametrize("which", ["listed", "small"])
 def test_block_adds(tmp_path, which):
     plan, sources = planned(tmp_path, which)
     results = simulate(tmp_path, plan, block.netlist(plan, "signoff/sc8.toml"), sources)
@@ -309,7 +308,7 @@ def test_block_adds(tmp_path, which):
 
 
 @pytest.mark.parametrize("adder, bit", [("fa28", 3), ("fatg", 6)])
-@pytest.mark.parametrize("which", ["listed", "full"])
+@pytest.mark.parametrize("which", ["listed", "small"])
 def test_swapped_outputs_are_caught(tmp_path, which, adder, bit):
     plan, sources = planned(tmp_path, which)
     text = block.netlist(plan, "signoff/sc8.toml")

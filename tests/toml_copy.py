@@ -6,13 +6,20 @@ def edited(tmp_path, source, changes):
     left = dict(changes)
     section = ""
     lines = []
+    continued = False
     for line in source.read_text().splitlines():
+        # Lines that carry on an array of a replaced key
+        if continued:
+            continued = "]" not in line
+            continue
         header = re.fullmatch(r"\[(\w+)\]", line.strip())
         if header:
             section = header.group(1) + "."
         key = line.split("=")[0].strip() if "=" in line and not line.startswith("#") else None
         if key and section + key in left:
             value = left.pop(section + key)
+            old = line.split("=", 1)[1]
+            continued = old.strip().startswith("[") and "]" not in old
             if value is None:
                 continue
             line = f"{key} = {value}"

@@ -1,24 +1,0 @@
-# Stand-in abstract for the block generator's tests, until the drawn cell's LEF lands
-VERSION 5.7 ;
-MACRO stiltra_sc8__tie_1
-  CLASS CORE ;
-  SIZE 1.380 BY 2.720 ;
-  SITE unithd ;
-  PIN HI
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-  END HI
-  PIN LO
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-  END LO
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-  END VPWR
-END stiltra_sc8__tie_1
-END LIBRARY
