@@ -18,7 +18,7 @@ The plan is in the architecture document and its design review. The project's re
 | stiltra_sc8__tie_1 | tie high and low (HI, LO) | 3 | 3.75 |
 | stiltra_sc8__tap_1 | well and substrate tap | 1 | 1.25 |
 
-The areas are the figures of `signoff run signoff/sc8.toml` in `.ci/run` (doc/results/ci.md names the commit). Those of inv_2, buf_1, buf_2 and tie_1 come from `signoff run signoff/sc8.toml --only drc,lvs,pex,lef,original,abutment,logic,rebuilt` on the commit that added them, commit af6ab30, until a CI run is recorded for them. fatg_1 is four sites over its goal of sky130_fd_sc_hd__fa_1's 16, and that stands in signoff/pending. doc/cells.rst describes each cell, and templates/sc16.toml, lef/sc16/ and flow/sc16/ hold the sc16 template, whose rail width comes from the study in doc/results/rail.md. Everything else of the plan is listed in signoff/pending with its reason.
+The areas are the figures of `signoff run signoff/sc8.toml` in `.ci/run` (doc/results/ci.md names the commit). fatg_1 is four sites over its goal of sky130_fd_sc_hd__fa_1's 16, and that stands in signoff/pending. doc/cells.rst describes each cell, and templates/sc16.toml, lef/sc16/ and flow/sc16/ hold the sc16 template, whose rail width comes from the study in doc/results/rail.md. Everything else of the plan is listed in signoff/pending with its reason.
 
 ## The sc8 filler
 

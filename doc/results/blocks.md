@@ -19,14 +19,14 @@ Each operand and result bit goes through a drive-1 cell, its register, and a sec
 
 With a tie on the list, the operand registers are sky130_fd_sc_hd__dfrtp_1 with RESET_B tied high, and the result registers are sky130_fd_sc_hd__sdfxtp_1 with SCE and SCD tied low. The block has no reset and no scan chain, so those inputs stay idle, and the tie gets the load that it has in a real block. Each register has its own tie, so that no tie net has to reach several registers across the block. Without a tie the registers are sky130_fd_sc_hd__dfxtp_1.
 
-| path | with the cells listed now | once inv_2, buf_1, buf_2 and tie_1 are listed |
-|---|---|---|
-| a | inv_1, dfxtp_1, inv_1 | buf_1, dfrtp_1, buf_2 |
-| b | inv_1, dfxtp_1, inv_1 | inv_1, dfrtp_1, inv_2 |
-| fa28 results | inv_1, dfxtp_1, inv_1 | buf_1, sdfxtp_1, buf_2 |
-| fatg results | inv_1, dfxtp_1, inv_1 | inv_1, sdfxtp_1, inv_2 |
+| path | drive-1 cell | register | second cell |
+|---|---|---|---|
+| a | buf_1 | dfrtp_1 | buf_2 |
+| b | inv_1 | dfrtp_1 | inv_2 |
+| fa28 results | buf_1 | sdfxtp_1 | buf_2 |
+| fatg results | inv_1 | sdfxtp_1 | inv_2 |
 
-tests/test_block.py simulates both netlists in Icarus Verilog against a + b, over 7 corner vectors and 200 vectors of a fixed seed, with our models and the kit's. The right-hand netlist is simulated with stand-in models of the four new cells from tests/cases/block/. A copy with SUM and COUT of one bit swapped, in either adder, fails the same bench.
+tests/test_block.py simulates the netlist of the listed cells in Icarus Verilog against a + b, over 7 corner vectors and 200 vectors of a fixed seed, with our models and the kit's. It does the same for a smaller library of inv_1 and no tie, which takes dfxtp_1 registers and inv_1 on every path. A copy with SUM and COUT of one bit swapped, in either adder, fails the same bench.
 
 ### Flow
 
@@ -36,30 +36,37 @@ flow/sc8/block_gds.tcl writes the GDS in Magic. It reads the kit's cells from sk
 
 ### Figures
 
-These figures are from `make block-sc8` at commit 9ed7055, which wrote build/blocks/sc8/figures.json (`python3 -m stiltra block-figures`), with the five cells listed then. That run took 26.6 s of wall time with `make -j3`, with the cells already drawn. On a fresh clone of the same commit, with the virtual environment in place, `make -j3 block-sc8` drew the cells and built the block in 30.9 s and wrote the same DEF.
+These figures are from the `.ci/run` of commit 5a1f7ea on a fresh clone, whose `make -j8 all` built the block and wrote build/blocks/sc8/figures.json (`python3 -m stiltra block-figures`). All nine sc8 cells were listed. On 8 cores the whole run took 168 s. At commit 9ed7055, `make -j3 block-sc8` took 26.6 s with the cells already drawn.
 
 | figure | value |
 |---|---|
-| die | 73.225 x 47.135 um |
-| core | 64.86 x 35.36 um, 13 rows, 2293.45 um2 |
-| cell area, taps included, fill not | 1313.76 um2 |
-| utilisation | 57.3% |
-| detailed router violations after its first iteration | 17 |
-| detailed router violations at its end | 0, after 5 iterations |
+| die | 81.435 x 52.06 um |
+| core | 73.14 x 40.8 um, 15 rows, 2984.11 um2 |
+| cell area, taps included, fill not | 1670.35 um2 |
+| utilisation | 56.0% |
+| detailed router violations after its first iteration | 25 |
+| detailed router violations at its end | 0, after 4 iterations (25, 9, 10, 0) |
 
-The utilisation is above the 50% target because the core shrinks to whole rows and sites (13 rows, where the target's height asked for 14.4) and the taps come in after the floorplan. OpenROAD's report_design_area in the same run's log gives 1314 um2 and 57%.
+The utilisation is above the 50% target because the core shrinks to whole rows and sites and the taps come in after the floorplan. OpenROAD's report_design_area in the same run's log gives 1670 um2 and 56%.
 
 | cell | instances |
 |---|---|
 | stiltra_sc8__fa28_1 | 7 |
 | stiltra_sc8__fatg_1 | 7 |
 | stiltra_sc8__ha_1 | 2 |
-| stiltra_sc8__inv_1 | 68 |
-| stiltra_sc8__tap_1 | 30 |
-| sky130_fd_sc_hd__dfxtp_1 | 34 |
-| sky130_fd_sc_hd__fill_1 | 45 |
-| sky130_fd_sc_hd__fill_2 | 47 |
-| sky130_fd_sc_hd__fill_4 | 37 |
-| sky130_fd_sc_hd__fill_8 | 62 |
+| stiltra_sc8__inv_1 | 17 |
+| stiltra_sc8__inv_2 | 17 |
+| stiltra_sc8__buf_1 | 17 |
+| stiltra_sc8__buf_2 | 17 |
+| stiltra_sc8__tie_1 | 34 |
+| stiltra_sc8__tap_1 | 42 |
+| sky130_fd_sc_hd__dfrtp_1 | 16 |
+| sky130_fd_sc_hd__sdfxtp_1 | 18 |
+| sky130_fd_sc_hd__fill_1 | 58 |
+| sky130_fd_sc_hd__fill_2 | 48 |
+| sky130_fd_sc_hd__fill_4 | 44 |
+| sky130_fd_sc_hd__fill_8 | 90 |
 
-The whole `signoff run signoff/sc8.toml` at the same commit ended SIGNOFF OPEN, with only the rows of signoff/pending open, and its routed check passed: the block uses all five listed cells as drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1344 devices. The sign-off does not judge the block's timing, antennas or density. No Liberty exists yet, so the block is not timed and the critical paths of the plan wait for characterisation.
+The `signoff run signoff/sc8.toml` of the same CI run ended SIGNOFF OPEN, with only the rows of signoff/pending open. Its routed check passed all 12 items: the block uses each of the nine listed cells as drawn, Magic's and KLayout's DRC find no violation, and LVS matches 1688 devices. The sign-off does not judge the block's timing, antennas or density. No Liberty exists yet, so the block is not timed, and the critical path of each adder waits for characterisation.
+
+The first version of the block, built at commit 9ed7055 with the five cells listed then (inv_1 on every path and dfxtp_1 registers), had 17 violations after the first iteration and 0 at the end.
