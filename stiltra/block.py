@@ -1,9 +1,8 @@
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import library
+from . import lef, library
 
 WIDTH = 8
 KIT = "sky130_fd_sc_hd"
@@ -69,22 +68,21 @@ def _paths(config, data, key, cells):
 
 def _lef_ports(path, cell):
     """Signal pins of CELL's abstract, by direction."""
+    if not Path(path).exists():
+        raise BlockError(f"{path}: no LEF abstract of {cell}")
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise BlockError(f"{path}: no LEF abstract of {cell}") from None
-    macro = re.search(rf"^\s*MACRO {cell}\s*$(.*?)^\s*END {cell}\s*$", text, re.MULTILINE | re.DOTALL)
-    if not macro:
+        macro = lef.read_lef(path).get(cell)
+    except lef.LefError as error:
+        raise BlockError(str(error)) from None
+    if macro is None:
         raise BlockError(f"{path}: no MACRO {cell}")
     ports = {"INPUT": set(), "OUTPUT": set()}
-    for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", macro[1], re.MULTILINE | re.DOTALL):
-        use = re.search(r"^\s*USE (\w+)", body, re.MULTILINE)
-        if use and use[1] != "SIGNAL":
+    for name, pin in macro.pins.items():
+        if pin.use != "SIGNAL":
             continue
-        direction = re.search(r"^\s*DIRECTION (\w+)", body, re.MULTILINE)
-        if not direction or direction[1] not in ports:
+        if pin.direction not in ports:
             raise BlockError(f"{path}: the signal pin {name} of {cell} is neither INPUT nor OUTPUT")
-        ports[direction[1]].add(name)
+        ports[pin.direction].add(name)
     return ports
 
 

@@ -1,14 +1,12 @@
 import math
-import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+from . import lef
+from .lef import NM_PER_UM, to_nm
 from .platform import platform_tracks
 from .template import TemplateError
 
-# Every length here is in integer nanometres, so that a pad exactly at the
-# spacing is told apart from one a grid step closer.
-NM_PER_UM = 1000
 SIGNAL_USES = ("SIGNAL", "CLOCK")
 NUMBERS = {1: "one", 2: "two", 3: "three", 4: "four"}
 
@@ -17,31 +15,11 @@ class PinAccessError(Exception):
     pass
 
 
-def to_nm(text, where):
+def read_lef(path):
     try:
-        value = float(text)
-    except ValueError:
-        raise PinAccessError(f"{where}: {text!r} is not a number") from None
-    nm = round(value * NM_PER_UM)
-    if abs(nm - value * NM_PER_UM) > 1e-6:
-        raise PinAccessError(f"{where}: {text} is off the 1 nm grid")
-    return nm
-
-
-@dataclass
-class Pin:
-    name: str
-    use: str = "SIGNAL"
-    shapes: dict = field(default_factory=dict)
-
-
-@dataclass
-class Macro:
-    name: str
-    width: int = 0
-    height: int = 0
-    pins: dict = field(default_factory=dict)
-    obstructions: dict = field(default_factory=dict)
+        return lef.read_lef(path)
+    except lef.LefError as error:
+        raise PinAccessError(str(error)) from None
 
 
 @dataclass
@@ -56,120 +34,6 @@ class Rules:
     x_pitch: int
     y_offset: int
     y_pitch: int
-
-
-# LEF reading
-STATEMENT = re.compile(r"[^;]*;")
-
-
-def _statements(text, path, strict=True):
-    """LEF statements with their line numbers, comments dropped. END lines
-    carry no semicolon, so they come back as statements of their own. The
-    technology LEF is read loosely, since only its vias and met1 spacing are
-    used and its property strings run over several lines."""
-    out = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
-        words = line.split()
-        if words[0] in ("END", "MACRO", "PIN", "OBS", "PORT", "VIA", "LAYER", "VIARULE", "SITE") \
-                and not line.endswith(";"):
-            out.append((number, words))
-            continue
-        if not line.endswith(";"):
-            if not strict:
-                out.append((number, words))
-                continue
-            raise PinAccessError(f"{path}:{number}: a statement without its ';': {raw.strip()!r}")
-        for piece in STATEMENT.findall(line):
-            piece = piece.strip().rstrip(";").split()
-            if piece:
-                out.append((number, piece))
-    return out
-
-
-def read_lef(path):
-    """The macros of a cell LEF, with each pin's and each obstruction's
-    rectangles by layer."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PinAccessError(f"{path}: no such LEF") from None
-    macros = {}
-    macro = pin = None
-    shapes = None
-    layer = None
-    section = None
-    for number, words in _statements(text, path):
-        where = f"{path}:{number}"
-        keyword = words[0]
-        if macro is None:
-            if keyword == "MACRO":
-                if len(words) != 2:
-                    raise PinAccessError(f"{where}: MACRO needs one name")
-                macro = Macro(words[1])
-            continue
-        if keyword == "END":
-            name = words[1] if len(words) > 1 else None
-            if section == "PORT":
-                section, layer = "PIN", None
-            elif section == "OBS":
-                section, layer, shapes = None, None, None
-            elif section == "PIN":
-                if name != pin.name:
-                    raise PinAccessError(f"{where}: END {name} inside pin {pin.name}")
-                macro.pins[pin.name] = pin
-                section, pin, shapes = None, None, None
-            else:
-                if name != macro.name:
-                    raise PinAccessError(f"{where}: END {name} inside macro {macro.name}")
-                if not macro.width or not macro.height:
-                    raise PinAccessError(f"{where}: macro {macro.name} has no SIZE")
-                macros[macro.name] = macro
-                macro = None
-            continue
-        if section is None:
-            if keyword == "PIN":
-                pin = Pin(words[1])
-                section = "PIN"
-            elif keyword == "OBS":
-                section = "OBS"
-                shapes = macro.obstructions
-            elif keyword == "SIZE":
-                if len(words) != 4 or words[2] != "BY":
-                    raise PinAccessError(f"{where}: SIZE is not 'SIZE W BY H'")
-                macro.width, macro.height = to_nm(words[1], where), to_nm(words[3], where)
-            continue
-        if section == "PIN":
-            if keyword == "USE":
-                pin.use = words[1]
-            elif keyword == "PORT":
-                section = "PORT"
-                shapes = pin.shapes
-            continue
-        # PORT and OBS hold layers and their rectangles
-        if keyword == "LAYER":
-            layer = words[1]
-            shapes.setdefault(layer, [])
-        elif keyword == "RECT":
-            if layer is None:
-                raise PinAccessError(f"{where}: RECT before any LAYER")
-            values = words[1:]
-            if values and values[0] == "MASK":
-                values = values[2:]
-            if len(values) != 4:
-                raise PinAccessError(f"{where}: RECT needs four numbers: {' '.join(words)}")
-            x0, y0, x1, y1 = (to_nm(value, where) for value in values)
-            shapes[layer].append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-        elif keyword in ("POLYGON", "PATH", "VIA"):
-            raise PinAccessError(f"{where}: {keyword} shapes are not read; draw rectangles")
-    if macro is not None or section is not None:
-        raise PinAccessError(f"{path}: the LEF ends inside {macro.name if macro else 'a section'}")
-    if not macros:
-        raise PinAccessError(f"{path}: no MACRO")
-    return macros
 
 
 def _via_rects(statements, name, path):
@@ -215,11 +79,18 @@ def _met1_spacing(statements, path):
 
 
 def read_rules(techlef, tracks):
+    try:
+        return _read_rules(techlef, tracks)
+    except lef.LefError as error:
+        raise PinAccessError(str(error)) from None
+
+
+def _read_rules(techlef, tracks):
     """Pads and spacing from the technology LEF, and the met2 columns and met1
     rows of the platform's tracks."""
     techlef = Path(techlef)
     try:
-        statements = _statements(techlef.read_text(), techlef, strict=False)
+        statements = lef.statements(techlef.read_text(), techlef, strict=False)
     except FileNotFoundError:
         raise PinAccessError(f"{techlef}: no such technology LEF") from None
     mcon = _via_rects(statements, "L1M1_PR", techlef)

@@ -21,6 +21,14 @@ def compile_model(path, *flags):
                           capture_output=True, text=True)
 
 
+def run_bench(tmp_path, source, bench):
+    binary = tmp_path / "bench.vvp"
+    build = subprocess.run(["iverilog", "-o", str(binary), str(source), str(bench)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+
+
 def simulate(tmp_path, cell, ports, functions):
     """Each input vector of the model, applied in counting order, with the outputs it gives."""
     outputs = [p for p in ports if p in functions]
@@ -42,11 +50,7 @@ def simulate(tmp_path, cell, ports, functions):
         "endmodule",
         "",
     ]))
-    binary = tmp_path / "bench.vvp"
-    build = subprocess.run(["iverilog", "-o", str(binary), str(source), str(bench)],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    run = run_bench(tmp_path, source, bench)
     table = {}
     for line in run.stdout.splitlines():
         given, got = line.split()
@@ -143,11 +147,7 @@ def test_tie_simulates(tmp_path):
         "endmodule",
         "",
     ]))
-    binary = tmp_path / "bench.vvp"
-    build = subprocess.run(["iverilog", "-o", str(binary), str(source), str(bench)],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    run = run_bench(tmp_path, source, bench)
     assert run.stdout.split() == ["1", "0"]
 
 

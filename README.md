@@ -85,7 +85,7 @@ Every package that the plan names is served by PyPI, so none stands in for anoth
 | rules/ | sky130.toml, the rule values that the loader uses, each with its rule name |
 | cells/ | the Magic drawing procedures, cells/sc8/*.tcl (one script a cell) and the output functions |
 | schematics/ | xschem schematics and symbols, and the netlist script |
-| stiltra/ | the Python package: template loader, cell list, Verilog model writer, site LEF and track writer, block generator and block figures |
+| stiltra/ | the Python package: template loader, cell list, Verilog model writer, site LEF and track writer, LEF reader and pin-access count, block generator and block figures |
 | lef/, verilog/ | committed views, rebuilt and compared in every sign-off, the sc16 site LEF and the block netlist (verilog/blocks/) |
 | flow/ | flow/sc8/, the OpenROAD and Magic scripts of the sc8 block, and flow/sc16/tracks.tcl, the OpenROAD tracks of the sc16 rows |
 | signoff/ | the configuration with its cell list, the locked limits and the pending list |
