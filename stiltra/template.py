@@ -70,6 +70,10 @@ SCHEMA = {
     "areaid": {"layer": str, "gds": list},
 }
 
+# A target template names the template its cells come from, and for each
+# cell its source and the kit's cell that widths.md sets beside it.
+RETARGET_CELL = {"source": str, "kit": str}
+
 
 @dataclass(frozen=True)
 class Rule:
@@ -150,6 +154,14 @@ class Template:
             tracks.append(Track(_um(y * self.grid / 2), use, _um((reach - pad) * self.grid / 2)))
         return tracks
 
+    def retarget_cells(self):
+        """Each cell of this template with its source cell and the kit's cell beside it."""
+        return dict(self.values.get("retarget", {}).get("cells", {}))
+
+    @property
+    def source_template(self):
+        return self.values.get("retarget", {}).get("from")
+
     def wire_only_tracks(self):
         return [track for track in self.met1_tracks() if track.use == "wire"]
 
@@ -157,6 +169,8 @@ class Template:
         """Every value under its dotted key, sections first-level only."""
         out = {}
         for key, value in self.values.items():
+            if key == "retarget":
+                continue
             if isinstance(value, dict):
                 for inner, item in value.items():
                     out[f"{key}.{inner}"] = item
@@ -217,6 +231,27 @@ def _check_grid(schema, data, grid, prefix=""):
                     raise TemplateError(
                         f"{prefix}{key} = {data[key]} is off the {grid} um manufacturing grid"
                     )
+
+
+def _check_retarget(section, name):
+    if not isinstance(section, dict):
+        raise TemplateError("retarget: expected a table")
+    _check_kind("retarget.from", section.get("from"), str)
+    cells = section.get("cells")
+    if not isinstance(cells, dict) or not cells:
+        raise TemplateError("retarget.cells: expected a table of cells")
+    for key in section:
+        if key not in ("from", "cells"):
+            raise TemplateError(f"retarget.{key}: unknown key")
+    for cell, entry in cells.items():
+        where = f"retarget.cells.{cell}"
+        if not cell.startswith(f"stiltra_{name}__"):
+            raise TemplateError(f"{where}: not a cell of template {name}")
+        if not isinstance(entry, dict):
+            raise TemplateError(f"{where}: expected {{source = ..., kit = ...}}")
+        _walk(RETARGET_CELL, entry, where + ".")
+        if not entry["source"].startswith(f"stiltra_{section['from']}__"):
+            raise TemplateError(f"{where}.source: {entry['source']} is not a cell of template {section['from']}")
 
 
 def _check_kit(kit):
@@ -382,7 +417,11 @@ def load(path, rules=RULES):
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: not readable as TOML ({error})") from None
     try:
+        retarget = data.pop("retarget", None)
         _walk(SCHEMA, data)
+        if retarget is not None:
+            _check_retarget(retarget, data["name"])
+            data["retarget"] = retarget
         grid = data["grid"]
         if grid <= 0:
             raise TemplateError(f"grid = {grid} must be positive")
