@@ -5,15 +5,28 @@ from pathlib import Path
 
 import pytest
 
-from stiltra import library
+from stiltra import library, template
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "schematics" / "netlist.sh"
-SOURCES = ROOT / "schematics" / "sc8"
-CELLS = library.cells(ROOT / "signoff" / "sc8.toml")
-FUNCTIONS = tomllib.loads((ROOT / "cells" / "sc8" / "functions.toml").read_text())
+CASES = ROOT / "tests" / "cases" / "schematics"
+TEMPLATES = ("sc8", "sc16")
+CELLS = [cell for name in TEMPLATES for cell in library.cells(ROOT / "signoff" / f"{name}.toml")]
+SC16_CELLS = library.cells(ROOT / "signoff" / "sc16.toml")
+FUNCTION_TABLES = [tomllib.loads((ROOT / "cells" / name / "functions.toml").read_text()) for name in TEMPLATES]
+FUNCTIONS = {cell: outputs for table in FUNCTION_TABLES for cell, outputs in table.items()}
+RETARGET = template.load(ROOT / "templates" / "sc16.toml").retarget_cells()
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
+
+# Cells with no outputs, by kind: a tap's wells are its rails' nets, a
+# filler carries all four supplies like the kit's fill_1
+RAILS_ONLY = {"tap": ["VGND", "VPWR"], "fill": SUPPLIES}
+
+# Retargeter sources that are drawn without a schematic, with the ports the
+# drawing labels. They have no device.
+DRAWN_ONLY = {"stiltra_sc8__fill_1": SUPPLIES}
+
 DEVICES = {
     "stiltra_sc8__inv_1": 2,
     "stiltra_sc8__inv_2": 2,
@@ -24,15 +37,31 @@ DEVICES = {
     "stiltra_sc8__fa28_1": 28,
     "stiltra_sc8__ha_1": 14,
     "stiltra_sc8__fatg_1": 24,
+    "stiltra_sc16__inv_2": 2,
+    "stiltra_sc16__inv_4": 2,
+    "stiltra_sc16__buf_2": 4,
+    "stiltra_sc16__buf_4": 4,
+    "stiltra_sc16__tie_2": 2,
+    "stiltra_sc16__tap_1": 0,
+    "stiltra_sc16__fill_1": 0,
 }
+
+
+def template_of(cell):
+    return cell.split("__")[0].removeprefix("stiltra_")
+
+
+def schematic_of(cell):
+    return ROOT / "schematics" / template_of(cell) / f"{cell}.sch"
 
 
 def kit_port_order(cell):
     """Inputs, supplies, then outputs, each group in alphabetical order, as
-    the kit's cells have them. A cell with no outputs has the rails alone."""
+    the kit's cells have them. A cell with no outputs has the ports of its
+    kind in RAILS_ONLY."""
     outputs = sorted(FUNCTIONS[cell])
     if not outputs:
-        return ["VGND", "VPWR"]
+        return RAILS_ONLY[cell.split("__")[1].rsplit("_", 1)[0]]
     inputs = set()
     for function in FUNCTIONS[cell].values():
         inputs.update(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function))
@@ -114,7 +143,7 @@ def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
     found = {}
     for name in CELLS:
-        result = run_netlist(SOURCES / f"{name}.sch", folder / f"{name}.spice")
+        result = run_netlist(schematic_of(name), folder / f"{name}.spice")
         assert result.returncode == 0, result.stderr
         found[name] = read_subcircuit(folder / f"{name}.spice")
     return found
@@ -175,6 +204,10 @@ def test_fatg_widths_and_nets(netlists):
 # and its width. A two-finger output is one device of the whole width, as
 # LVS merges the drawn fingers.
 SMALL_CELLS = {
+    "stiltra_sc8__inv_1": """
+MN1 A Y VGND 0.65
+MP1 A Y VPWR 1.00
+""",
     "stiltra_sc8__inv_2": """
 MN1 A Y VGND 1.30
 MP1 A Y VPWR 2.00
@@ -194,6 +227,30 @@ MP2 an X  VPWR 2.00
     "stiltra_sc8__tie_1": """
 MN1 HI LO VGND 0.42
 MP1 LO HI VPWR 0.63
+""",
+    "stiltra_sc16__inv_2": """
+MN1 A Y VGND 1.30
+MP1 A Y VPWR 2.00
+""",
+    "stiltra_sc16__inv_4": """
+MN1 A Y VGND 2.60
+MP1 A Y VPWR 4.00
+""",
+    "stiltra_sc16__buf_2": """
+MN1 A  an VGND 1.04
+MP1 A  an VPWR 1.58
+MN2 an X  VGND 1.04
+MP2 an X  VPWR 1.58
+""",
+    "stiltra_sc16__buf_4": """
+MN1 A  an VGND 1.30
+MP1 A  an VPWR 2.00
+MN2 an X  VGND 2.60
+MP2 an X  VPWR 4.00
+""",
+    "stiltra_sc16__tie_2": """
+MN1 HI LO VGND 0.84
+MP1 LO HI VPWR 1.26
 """,
 }
 
@@ -219,6 +276,89 @@ def test_missing_schematic_fails(tmp_path):
     output = tmp_path / "stiltra_sc8__nothing_1.spice"
     # A netlist from an earlier run must not survive a failed one.
     output.write_text(".subckt stiltra_sc8__nothing_1 A\n.ends\n")
-    result = run_netlist(SOURCES / "stiltra_sc8__nothing_1.sch", output)
+    result = run_netlist(ROOT / "schematics" / "sc8" / "stiltra_sc8__nothing_1.sch", output)
     assert result.returncode != 0
     assert not output.exists()
+
+
+# Retargeting. The retargeter names each drawn sc16 device after its sc8
+# instance and takes its width from the sc16 instance of the same name, so an
+# sc16 schematic has its source's instances on the same nets at twice the
+# width.
+
+def retarget_faults(target, source):
+    """Each way in which the subcircuit TARGET is not SOURCE at twice the width."""
+    _, target_ports, target_devices = target
+    _, source_ports, source_devices = source
+    faults = []
+    if target_ports != source_ports:
+        faults.append(f"ports {' '.join(target_ports)}, the source has {' '.join(source_ports)}")
+    faults += [f"{name} is missing" for name in sorted(set(source_devices) - set(target_devices))]
+    faults += [f"{name} is not in the source" for name in sorted(set(target_devices) - set(source_devices))]
+    for name in sorted(set(source_devices) & set(target_devices)):
+        (drain, gate, source_net, body), model, params = target_devices[name]
+        (was_drain, was_gate, was_source, was_body), source_model, source_params = source_devices[name]
+        if (gate, {drain, source_net}, body) != (was_gate, {was_drain, was_source}, was_body):
+            faults.append(f"{name} is on other nets than in the source")
+        if model != source_model:
+            faults.append(f"{name} is {model}, the source {source_model}")
+        sizes = {}
+        for key in ("W", "L", "nf", "m"):
+            try:
+                sizes[key] = (float(params[key]), float(source_params[key]))
+            except KeyError:
+                faults.append(f"{name} has no {key}")
+            except ValueError:
+                faults.append(f"{name} has {key}={params[key]}, which is no number")
+        if "W" in sizes and abs(sizes["W"][0] - 2 * sizes["W"][1]) > 1e-6:
+            faults.append(f"{name} has W={params['W']}, twice the source is {2 * sizes['W'][1]:.2f}")
+        for key in ("L", "nf", "m"):
+            if key in sizes and sizes[key][0] != sizes[key][1]:
+                faults.append(f"{name} has {key}={params[key]}, the source {source_params[key]}")
+    return faults
+
+
+def source_subcircuit(netlists, cell):
+    source = RETARGET[cell]["source"]
+    if source in DRAWN_ONLY:
+        return source, DRAWN_ONLY[source], {}
+    assert source in netlists, f"{cell}: the source {source} is neither listed nor in DRAWN_ONLY"
+    return netlists[source]
+
+
+@pytest.mark.parametrize("name", SC16_CELLS)
+def test_sc16_is_its_source_doubled(netlists, name):
+    assert name in RETARGET, f"templates/sc16.toml names no source for {name}"
+    assert retarget_faults(netlists[name], source_subcircuit(netlists, name)) == []
+
+
+@pytest.mark.parametrize("source", sorted(DRAWN_ONLY))
+def test_drawn_only_sources(source):
+    # A source that gains a schematic is compared with it instead.
+    assert not schematic_of(source).exists(), f"{source} has a schematic; take it off DRAWN_ONLY"
+    drawing = (ROOT / "cells" / template_of(source) / f"{source}.tcl").read_text()
+    # draw::supply_ports labels VGND, VNB, VPB and VPWR in that order
+    assert DRAWN_ONLY[source] == SUPPLIES and "draw::supply_ports 1" in drawing
+    assert "draw::device" not in drawing and "draw::gate_column" not in drawing
+
+
+def test_retarget_case_clean(netlists):
+    case = read_subcircuit(CASES / "buf_2.spice")
+    assert case == netlists["stiltra_sc16__buf_2"]
+    assert retarget_faults(case, netlists["stiltra_sc8__buf_1"]) == []
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("renamed", ["MN2 is missing", "MN3 is not in the source"]),
+    ("narrow", ["MP2 has W=0.79, twice the source is 1.58"]),
+    ("wide", ["MN1 has W=1.05, twice the source is 1.04"]),
+    ("model", ["MP1 is sky130_fd_pr__pfet_01v8, the source sky130_fd_pr__pfet_01v8_hvt"]),
+    ("length", ["MN2 has L=0.30, the source 0.15"]),
+    ("rewired", ["MN2 is on other nets than in the source"]),
+    ("ports", ["ports X A VGND VNB VPB VPWR, the source has A VGND VNB VPB VPWR X"]),
+    ("no_width", ["MP1 has no W"]),
+    ("garbled_width", ["MP1 has W=wide, which is no number"]),
+])
+def test_retarget_case_faults(netlists, case, expected):
+    found = read_subcircuit(CASES / f"buf_2_{case}.spice")
+    assert retarget_faults(found, netlists["stiltra_sc8__buf_1"]) == expected
