@@ -121,6 +121,17 @@ def test_model_compiles(tmp_path):
         assert run.returncode == 0, run.stderr
 
 
+@pytest.mark.parametrize("ports", [["VGND", "VPWR"], list(SUPPLIES)], ids=["tap", "fill"])
+def test_model_without_signals_compiles(tmp_path, ports):
+    source = tmp_path / "stiltra_case__spacer.v"
+    source.write_text(model("stiltra_case__spacer", ports, {}))
+    header = "module stiltra_case__spacer (\n`ifdef USE_POWER_PINS\n    " + ", ".join(ports) + "\n`endif\n);"
+    assert header in source.read_text()
+    for flags in ([], ["-DUSE_POWER_PINS"]):
+        run = compile_model(source, *flags)
+        assert run.returncode == 0, run.stderr
+
+
 def test_full_adder_simulates(tmp_path):
     table = simulate(tmp_path, ADDER, ADDER_PORTS, load_functions(FUNCTIONS, ADDER))
     for a, b, carry in itertools.product((0, 1), repeat=3):
