@@ -24,7 +24,7 @@ export PDK_ROOT PDK FLOW_HOME
 # Each template's cells are listed once, in [library] cells of its sign-off
 # configuration. Make reads them with the system Python, because the
 # project's .venv may not exist yet when this file is parsed.
-TEMPLATES := sc8
+TEMPLATES := sc8 sc16
 $(foreach template,$(TEMPLATES),\
   $(eval CELLS_$(template) := $(shell python3 -m stiltra cells signoff/$(template).toml || echo FAILED)))
 $(foreach template,$(TEMPLATES),\
@@ -83,6 +83,25 @@ build/mag/%.mag: cells/%.tcl cells/draw.tcl cells/magic_draw.tcl build/template/
 	TEMPLATE_TCL=build/template/$(*D).tcl CELL_TCL=$< OUT=$@ $(MAGIC) cells/magic_draw.tcl > build/mag/$*.draw.log 2>&1 \
 		|| { tail -20 build/mag/$*.draw.log; exit 1; }
 	@test -s $@ || { echo "draw: Magic wrote no $@"; exit 1; }
+
+# Retarget. templates/sc16.toml names each sc16 cell's sc8 source, and the
+# rule reads exactly the source layout, both schematic netlists (a source with
+# no device has none), both templates and the rule table (design review R5).
+$(foreach pair,$(shell python3 -m stiltra retarget-sources templates/sc16.toml | tr ' ' ':' || echo FAILED),\
+  $(if $(filter FAILED,$(pair)),$(error the sources of templates/sc16.toml can't be read; the line above says why),\
+  $(eval SOURCE_OF_$(word 1,$(subst :, ,$(pair))) := $(word 2,$(subst :, ,$(pair))))))
+source_netlist = $(if $(filter $(SOURCE_OF_$(1)),$(SOURCES_sc8)),,build/schematic/sc8/$(SOURCE_OF_$(1)).spice)
+RETARGETED := $(CELLS_sc16:%=build/mag/sc16/%.mag)
+
+$(RETARGETED): build/mag/sc16/%.mag: build/mag/sc8/$$(SOURCE_OF_$$*).mag $$(call source_netlist,$$*) \
+		build/schematic/sc16/%.spice templates/sc8.toml templates/sc16.toml rules/sky130.toml $(STILTRA) \
+		$(MAGICRC) | $(PYTHON)
+	@mkdir -p $(HOME)
+	$(PYTHON) -m stiltra retarget $< --template templates/sc16.toml --out build/mag/sc16/ --json build/retarget/ \
+		$(addprefix --source-schematic ,$(call source_netlist,$*)) --target-schematic build/schematic/sc16/$*.spice
+
+.PHONY: retarget
+retarget: $(RETARGETED)
 
 # Netlist
 build/schematic/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh $(XSCHEMRC)

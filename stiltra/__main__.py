@@ -48,7 +48,30 @@ def main(argv=None):
     routed_figures.add_argument("--log", required=True, help="the flow's log, with the detailed router's iterations")
     routed_figures.add_argument("--lef", nargs="+", required=True, help="LEF files with every site and cell of the DEF")
     routed_figures.add_argument("-o", "--out", required=True)
+    move = commands.add_parser("retarget", help="move a drawn cell into a target template")
+    move.add_argument("source", help="the source cell's .mag")
+    move.add_argument("--template", required=True, help="the target template, which names each cell's source")
+    move.add_argument("--out", required=True, help="the folder of the target .mag")
+    move.add_argument("--json", default="build/retarget", help="the folder of the cell's record")
+    move.add_argument("--source-schematic", help="the source cell's netlist; a cell with no device has none")
+    move.add_argument("--target-schematic", required=True, help="the target cell's netlist")
+    move.add_argument("--no-drc", action="store_true", help="leave out Magic's DRC count in the record")
+    sources = commands.add_parser("retarget-sources", help="print each target cell and its source, a pair a line")
+    sources.add_argument("template")
     args = parser.parse_args(argv)
+
+    if args.command == "retarget-sources":
+        try:
+            loaded = template.load(args.template)
+        except template.TemplateError as error:
+            print(f"stiltra: {error}", file=sys.stderr)
+            return 1
+        for cell, entry in loaded.retarget_cells().items():
+            print(cell, entry["source"])
+
+    if args.command == "retarget":
+        from . import retarget
+        return retarget.main(args)
 
     if args.command == "pin-access":
         from . import pinaccess

@@ -1,0 +1,81 @@
+from dataclasses import dataclass
+
+from ortools.sat.python import cp_model
+
+
+class CompactError(ValueError):
+    pass
+
+
+SEED = 1
+CONFLICTS = 200_000
+
+
+@dataclass
+class Solution:
+    x: dict
+    sites: int
+    width: int
+    status: str
+    conflicts: int
+    li1: int
+
+
+def _model(graph, site=None, pins=None):
+    model = cp_model.CpModel()
+    bound = graph.source_width
+    x = {v: model.NewIntVar(0, bound, f"x{v}") for v in range(graph.variables)}
+    model.Add(x[graph.origin] == 0)
+    for (a, b), weight in sorted(graph.edges.items()):
+        model.Add(x[b] - x[a] >= weight)
+    for (a, b), width in sorted(graph.widths.items()):
+        model.Add(x[b] - x[a] == width)
+    sites = None
+    if site:
+        sites = model.NewIntVar(1, max(1, bound // site), "sites")
+        model.Add(x[graph.end] == site * sites)
+        first, pitch = pins
+        for n, label in enumerate(graph.pins):
+            column = model.NewIntVar(0, bound // pitch + 1, f"column{n}")
+            width = label.x2 - label.x1
+            model.Add(2 * x[label.left] + width == 2 * first + 2 * pitch * column)
+    return model, x, sites
+
+
+def _solve(model, what):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_number_of_conflicts = CONFLICTS
+    status = solver.Solve(model)
+    if status != cp_model.OPTIMAL:
+        raise CompactError(f"{what}: CP-SAT ended {solver.StatusName(status)} within {CONFLICTS} conflicts, "
+                           f"so the fewest sites are not proven")
+    return solver
+
+
+def raw_width(graph):
+    """The least width without sites or pins, as CP-SAT finds it."""
+    model, x, _ = _model(graph)
+    model.Minimize(x[graph.end])
+    solver = _solve(model, "raw width")
+    return solver.Value(x[graph.end])
+
+
+def compact(graph, site, pin_first, pin_pitch, li1_layers=("locali",)):
+    """Fewest sites first, then the shortest li1."""
+    model, x, sites = _model(graph, site, (pin_first, pin_pitch))
+    model.Minimize(sites)
+    first = _solve(model, "fewest sites")
+    least = first.Value(sites)
+    conflicts = first.NumConflicts()
+
+    model, x, sites = _model(graph, site, (pin_first, pin_pitch))
+    model.Add(sites == least)
+    spans = sorted({(item.left, item.right) for item in graph.items if item.layer in li1_layers})
+    model.Minimize(sum(x[b] - x[a] for a, b in spans))
+    second = _solve(model, "shortest li1")
+    conflicts += second.NumConflicts()
+    values = {v: second.Value(var) for v, var in x.items()}
+    li1 = sum(values[b] - values[a] for a, b in spans)
+    return Solution(values, least, least * site, "OPTIMAL", conflicts, li1)
