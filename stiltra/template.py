@@ -27,6 +27,10 @@ RULE_KEYS = (
     "npc_enclosure_of_poly_licon",
     "poly_licon_spacing_to_diff",
     "poly_licon_spacing_to_pdiff",
+    "licon_spacing_to_gate",
+    "diff_enclosure_of_licon",
+    "poly_spacing",
+    "diff_spacing",
 )
 DECKS = ("klayout", "magic")
 

@@ -104,7 +104,7 @@ def test_missing_rule_table(tmp_path):
     ('name = "npc.4"\nvalue = 0.09\ndeck = "klayout"', 'name = "npc.4"\nvalue = 0.09\ndeck = "calibre"',
      r"npc_spacing_to_gate\.deck: expected one of klayout, magic"),
     ('name = "licon.1"', "name = 1", r"licon_width\.name: expected the rule's name"),
-    ("value = 0.055", "value = 0.0551", r"met1_enclosure_of_via = via\.4a \(0\.0551\) is off the 0\.005 um"),
+    ('name = "via.4a"\nvalue = 0.055', 'name = "via.4a"\nvalue = 0.0551', r"met1_enclosure_of_via = via\.4a \(0\.0551\) is off the 0\.005 um"),
     ('kit = "sky130A"', "", r"kit: expected the kit's name"),
     ("[met1_width]", "[met1_width", "not readable as TOML"),
 ])
