@@ -2,7 +2,7 @@ import json
 from fractions import Fraction
 from pathlib import Path
 
-from . import compact, constraints, emit, geometry, magfile, netlist, recognise
+from . import bound, compact, constraints, emit, fold, geometry, magfile, netlist, recognise
 from .constraints import Item, VerticalMap
 from .magfile import Rect
 from .recognise import CONTACTS, GATES, TAP_DIFF
@@ -28,35 +28,52 @@ def _units(template, value):
     return round(value / template.grid)
 
 
-def _fold_devices(rec, target, source_template, target_template, fold):
-    """Each device's folds, and each band's ratio of target to drawn finger width."""
-    grid = target_template.grid
+def _fold_devices(rec, target, target_template):
+    """Fold every chain to the target's budgets (R1), and each band's ratio of target to drawn finger width."""
     budgets = {"n": target_template.units("ndiff.max_finger"), "p": target_template.units("pdiff.max_finger")}
     least = {"n": target_template.units("devices.nfet_min_width"),
              "p": target_template.units("devices.pfet_min_width")}
-    folds = {}
-    ratios = {"n": set(), "p": set()}
+    targets = {}
     for device in rec.devices:
         instance = target.instance(device.name)
         if instance is None:
             raise RetargetError(f"{target.name}: the schematic has no instance {device.name}, "
                                 f"which the source's {device.name} needs for its target width")
-        result = fold(device, instance.width, budgets[device.band], least[device.band])
+        targets[device.name] = instance.width
+    unseen = {i.name for i in target.instances} - set(targets)
+    if unseen:
+        raise RetargetError(f"{target.name}: instances {', '.join(sorted(unseen))} have no drawn device in the source")
+    owner = {id(f): d for d in rec.devices for f in d.fingers}
+    folds, folded, breaks = {}, {"n": [], "p": []}, []
+    for chain in rec.chains:
+        devices = []
+        for finger in chain.fingers:
+            if not devices or owner[id(finger)] is not devices[-1]:
+                devices.append(owner[id(finger)])
+        terminals = [devices[0].fingers[0].left] + [d.fingers[-1].right for d in devices]
+        drawn = fold.Chain(tuple(terminals), tuple(
+            fold.Device(d.name, d.gate, d.fingers[0].left, d.fingers[0].right, len(d.fingers)) for d in devices))
+        result = fold.fold_chain(drawn, targets, budgets[chain.band], least[chain.band])
+        folded[chain.band] += list(result.chains)
+        breaks += [{"band": chain.band, "device": b.device, "next": b.next, "net": b.net} for b in result.breaks]
+        for item in result.folds:
+            folds[item.device] = item
+    ratios = {"n": set(), "p": set()}
+    for device in rec.devices:
+        result = folds[device.name]
         if result.fingers != len(device.fingers):
             raise RetargetError(
                 f"{device.name}: fold gives {result.fingers} fingers where {len(device.fingers)} are drawn; "
                 f"the emitter re-widths drawn fingers and does not yet draw another count")
-        folds[device.name] = result
         for finger, width in zip(device.fingers, result.widths):
             ratios[device.band].add(Fraction(width, finger.rect.height))
+    if breaks:
+        raise RetargetError(f"fold breaks the chain at {breaks[0]['device']}; the emitter does not yet split chains")
     for band, found in ratios.items():
         if len(found) > 1:
             raise RetargetError(f"the {band.upper()} band's fingers grow by different ratios "
                                 f"({', '.join(str(r) for r in sorted(found))}); the band map scales a band as one")
-    unseen = {i.name for i in target.instances} - {d.name for d in rec.devices}
-    if unseen:
-        raise RetargetError(f"{target.name}: instances {', '.join(sorted(unseen))} have no drawn device in the source")
-    return folds, {band: (found.pop() if found else Fraction(1)) for band, found in ratios.items()}
+    return folds, folded, breaks, {band: (found.pop() if found else Fraction(1)) for band, found in ratios.items()}
 
 
 def _hint_map(source, target):
@@ -197,7 +214,7 @@ def _snap(x1, x2, y1, y2, cover, pins, name):
     return best - height // 2, best - height // 2 + height
 
 
-def retarget(source_mag, target_cell, source_template, target_template, source_netlist, target_netlist, fold):
+def retarget(source_mag, target_cell, source_template, target_template, source_netlist, target_netlist):
     source_cell = Path(source_mag).stem
     grid = target_template.grid
     cell = magfile.read(source_mag)
@@ -207,7 +224,8 @@ def retarget(source_mag, target_cell, source_template, target_template, source_n
     elif rec.devices:
         raise RetargetError(f"{source_cell} has {len(rec.devices)} devices, so it needs its schematic netlist")
     target = netlist.read(target_netlist, target_cell, grid)
-    folds, ratios = _fold_devices(rec, target, source_template, target_template, fold)
+    folds, folded, breaks, ratios = _fold_devices(rec, target, target_template)
+    least = bound.cell_bound(folded, set(target.ports), bound.Dimensions.from_template(target_template))
     vmap = VerticalMap(source_template, target_template, ratios["n"], ratios["p"])
     items, hints = place(rec, vmap, _hint_map(source_template, target_template), folds, target_template)
     rules = constraints.Rules(target_template)
@@ -230,8 +248,9 @@ def retarget(source_mag, target_cell, source_template, target_template, source_n
         "sites": solution.sites,
         "width_um": round(solution.width * grid, 6),
         "source_sites": rec.width // site,
-        "breaks": [],
-        "folds": [{"device": d.name, "band": d.band, "width_um": round(folds[d.name].width * grid, 6),
+        "bound": least.record(grid),
+        "breaks": breaks,
+        "folds": [{"device": d.name, "band": d.band, "width_um": round(folds[d.name].target * grid, 6),
                    "drawn_fingers": len(d.fingers), "fingers": folds[d.name].fingers,
                    "finger_widths_um": [round(w * grid, 6) for w in folds[d.name].widths]}
                   for d in rec.devices],
@@ -327,7 +346,8 @@ def main(args):
     """The retarget command: one source cell to its target, its record and Magic's DRC count."""
     import sys
     from . import magic, template
-    from .fold import FoldError, fold
+    from .fold import FoldError
+    from .bound import BoundError
     source = Path(args.source)
     try:
         target_template = template.load(args.template)
@@ -337,7 +357,7 @@ def main(args):
             raise RetargetError(f"{args.template} names {len(wanted)} target cells for {source.stem}, not one")
         cell = wanted[0]
         out, record, _, _ = retarget(source, cell, source_template, target_template,
-                                     args.source_schematic, args.target_schematic, fold)
+                                     args.source_schematic, args.target_schematic)
         mag_path = Path(args.out) / f"{cell}.mag"
         json_path = Path(args.json) / f"{cell}.json"
         mag_path.parent.mkdir(parents=True, exist_ok=True)
@@ -352,7 +372,7 @@ def main(args):
         json_path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     except (RetargetError, template.TemplateError, recognise.RecogniseError, netlist.NetlistError,
             magfile.MagError, constraints.ConstraintError, compact.CompactError, FoldError,
-            magic.MagicError) as error:
+            BoundError, magic.MagicError) as error:
         print(f"stiltra: {source}: {error}", file=sys.stderr)
         return 1
     print(f"{cell}: {record['sites']} sites from {record['source']}'s {record['source_sites']}")
