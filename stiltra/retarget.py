@@ -309,28 +309,39 @@ def draw(rec, items, hints, solution, target_template, rules, vmap):
         for rect in rects:
             drawing.hints.setdefault(layer, []).append(Rect(0, rect.y1, width, rect.y2))
     drawing.hints["STDCELL"] = [Rect(0, 0, width, height)]
-    _npc_bridges(drawing, rules, t)
+    _npc_band(drawing, rules, t)
     return drawing
 
 
-def _npc_bridges(drawing, rules, template):
-    """Join each gate contact's nitride to the NPC band where Magic's own would fall short of npc.2."""
+def _npc_band(drawing, rules, template):
+    """Stretch the NPC band, full width, over the nitride that Magic draws round every gate contact.
+
+    After the band map a gate contact row no longer lies inside the
+    template's NPC band. Magic's own nitride round such a contact, ending a
+    few nm from the band or from a neighbour's, breaks npc.2 inside the cell
+    and across abutment, so the band grows to hold every contact's nitride.
+    The kit's cells carry full-width nitride strips of their own heights too,
+    and strips of two heights meet at a cell's side as a step.
+    """
     bands = drawing.hints.get("NPC", [])
-    if not bands:
+    polycont = drawing.layers.get("polycont", [])
+    if not polycont:
         return
     grow = round(template.rules["npc_enclosure_of_poly_licon"].value / template.grid)
-    spacing = rules.r["npc_spacing"]
-    added = []
-    for rect in drawing.layers.get("polycont", []):
-        box = Rect(rect.x1 - grow, rect.y1 - grow, rect.x2 + grow, rect.y2 + grow)
-        if any(band.y1 <= box.y1 and box.y2 <= band.y2 for band in bands):
-            continue
-        for band in bands:
-            if 0 < box.y1 - band.y2 < spacing:
-                added.append(Rect(box.x1, band.y2, box.x2, box.y2))
-            elif 0 < band.y1 - box.y2 < spacing:
-                added.append(Rect(box.x1, box.y1, box.x2, band.y1))
-    drawing.hints["NPC"] = bands + added
+    low = min(r.y1 for r in polycont) - grow
+    high = max(r.y2 for r in polycont) + grow
+    if bands:
+        low = min(low, min(b.y1 for b in bands))
+        high = max(high, max(b.y2 for b in bands))
+    band = Rect(0, low, drawing.width, high)
+    to_gate = rules.r["npc_spacing_to_gate"]
+    for layer in sorted(GATES):
+        for gate in drawing.layers.get(layer, []):
+            if gate.y1 - to_gate < band.y2 and band.y1 < gate.y2 + to_gate:
+                raise RetargetError(
+                    f"the NPC band that holds every gate contact ({band.y1} to {band.y2}) comes within "
+                    f"npc.4 of the {layer} gate at x = {gate.x1}; the gate contact rows need their own strips")
+    drawing.hints["NPC"] = [band]
 
 
 def write_outputs(out, record, mag_path, json_path):
