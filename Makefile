@@ -215,3 +215,19 @@ doc/results/chain.md: bench/carry_chain.py $(CHAIN_NETLIST) $(CHAIN_MODELS)
 
 clean:
 	rm -rf build
+
+# Widths and retarget times
+# widths.md reads each sc16 cell's record, build/retarget/CELL.json, which the
+# retarget rule writes with the cell's .mag; times.json is read when it exists.
+RETARGET_TIMES := build/retarget/times.json
+
+.PHONY: widths retarget-times
+widths: doc/results/widths.md
+
+doc/results/widths.md: signoff/sc16.toml templates/sc16.toml templates/sc8.toml $(CELLS_sc16:%=build/mag/sc16/%.mag) \
+		$(HD_CELL_LEF) $(wildcard $(RETARGET_TIMES)) $(STILTRA)
+	python3 -m stiltra widths signoff/sc16.toml --template templates/sc16.toml --retarget build/retarget \
+		--kit-lef $(HD_CELL_LEF) $(if $(wildcard $(RETARGET_TIMES)),--times $(RETARGET_TIMES)) --report $@
+
+retarget-times:
+	python3 bench/retarget_times.py signoff/sc16.toml --out $(RETARGET_TIMES) --copies build/bench/retarget

@@ -48,7 +48,31 @@ def main(argv=None):
     routed_figures.add_argument("--log", required=True, help="the flow's log, with the detailed router's iterations")
     routed_figures.add_argument("--lef", nargs="+", required=True, help="LEF files with every site and cell of the DEF")
     routed_figures.add_argument("-o", "--out", required=True)
+    sizes = commands.add_parser("widths", help="each retargeted cell's width against its bound and the kit's cell")
+    sizes.add_argument("config", help="the target template's sign-off configuration, whose cell list binds")
+    sizes.add_argument("--template", required=True, help="the target template, with its [retarget.cells]")
+    sizes.add_argument("--retarget", required=True, help="the folder of the retargeter's CELL.json records")
+    sizes.add_argument("--kit-lef", required=True, help="the kit's merged cell LEF, for the size of each kit cell")
+    sizes.add_argument("--times", help="times.json of make retarget-times")
+    sizes.add_argument("--report", required=True, help="write the Markdown report here")
     args = parser.parse_args(argv)
+
+    if args.command == "widths":
+        from . import widths
+        try:
+            found = widths.read(args.config, args.template, args.retarget, args.kit_lef)
+            times = widths.read_times(args.times, found.cells) if args.times else None
+            run = widths.describe(*widths.checkout_state(Path.cwd()))
+        except widths.WidthsError as error:
+            print(f"stiltra: {error}", file=sys.stderr)
+            return 1
+        sources = [args.config, args.template, f"{args.retarget.rstrip('/')}/CELL.json",
+                   platform_path(args.kit_lef), *([args.times] if args.times else [])]
+        out = Path(args.report)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(widths.report(found, times, run, sources))
+        for cell, over, bound in widths.over_bound(found.cells):
+            print(f"over its bound, for signoff/pending: {widths.pending_row(cell, over, bound)}")
 
     if args.command == "pin-access":
         from . import pinaccess

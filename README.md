@@ -43,6 +43,8 @@ Two studies write their reports in doc/results/ and run apart from the test comm
 
 `make pin-access` counts, from the committed LEF views, the on-track via sites that each signal pin offers a router, and writes doc/results/pin_access.md. The library's goal is two sites a pin. It is a goal and not a drawing rule, so a pin under it is listed there and in signoff/pending rather than refused. A test in `make test` holds the committed page to a fresh count and the pending list to its short pins.
 
+`make widths` writes doc/results/widths.md from the retargeter's records, build/retarget/CELL.json: each sc16 cell's sites beside its lower bound, its breaks and folds, and the kit's cell that templates/sc16.toml names beside it. A cell over its bound has a row in signoff/pending, and a test holds the pending list to the committed page. `make retarget-times` times the retarget build of each listed sc16 cell, and the build of each fault of signoff/sc16.toml in a copy of the checkout, one job at a time. It writes build/retarget/times.json, which `make widths` adds to the page when it is there. It is a benchmark, and no test holds a time.
+
 ## Adding a cell
 
 Each template's cells are listed once, in `[library] cells` of its sign-off configuration (signoff/sc8.toml for sc8). Make, the tests and the Verilog writer all read that list, so a cell that is not on it is not built, and a drawing or schematic that a listed cell lacks stops `make` with the name of the missing file.
@@ -85,10 +87,10 @@ Every package that the plan names is served by PyPI, so none stands in for anoth
 | rules/ | sky130.toml, the rule values that the loader uses, each with its rule name |
 | cells/ | the Magic drawing procedures, cells/sc8/*.tcl (one script a cell) and the output functions |
 | schematics/ | xschem schematics and symbols, and the netlist script |
-| stiltra/ | the Python package: template loader, cell list, Verilog model writer, site LEF and track writer, LEF reader and pin-access count, block generator and block figures |
+| stiltra/ | the Python package: template loader, cell list, Verilog model writer, site LEF and track writer, LEF reader and pin-access count, block generator and block figures, width report |
 | lef/, verilog/ | committed views, rebuilt and compared in every sign-off, the sc16 site LEF and the block netlist (verilog/blocks/) |
 | flow/ | flow/sc8/, the OpenROAD and Magic scripts of the sc8 block, and flow/sc16/tracks.tcl, the OpenROAD tracks of the sc16 rows |
 | signoff/ | the configuration with its cell list, the locked limits and the pending list |
-| bench/ | ngspice benches, the rail study and the carry-chain bench |
+| bench/ | ngspice benches, the rail study, the carry-chain bench and the retarget benchmark |
 | doc/ | templates.rst, cells.rst, design_review.rst and results/ |
 | tests/ | pytest, with cases/ for the tests' own inputs |
