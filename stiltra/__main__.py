@@ -58,6 +58,13 @@ def main(argv=None):
     move.add_argument("--no-drc", action="store_true", help="leave out Magic's DRC count in the record")
     sources = commands.add_parser("retarget-sources", help="print each target cell and its source, a pair a line")
     sources.add_argument("template")
+    sizes = commands.add_parser("widths", help="each retargeted cell's width against its bound and the kit's cell")
+    sizes.add_argument("config", help="the target template's sign-off configuration, whose cell list binds")
+    sizes.add_argument("--template", required=True, help="the target template, with its [retarget.cells]")
+    sizes.add_argument("--retarget", required=True, help="the folder of the retargeter's CELL.json records")
+    sizes.add_argument("--kit-lef", required=True, help="the kit's merged cell LEF, for the size of each kit cell")
+    sizes.add_argument("--times", help="times.json of make retarget-times")
+    sizes.add_argument("--report", required=True, help="write the Markdown report here")
     args = parser.parse_args(argv)
 
     if args.command == "retarget-sources":
@@ -72,6 +79,23 @@ def main(argv=None):
     if args.command == "retarget":
         from . import retarget
         return retarget.main(args)
+
+    if args.command == "widths":
+        from . import widths
+        try:
+            found = widths.read(args.config, args.template, args.retarget, args.kit_lef)
+            times = widths.read_times(args.times, found.cells) if args.times else None
+            run = widths.describe(*widths.checkout_state(Path.cwd()))
+        except widths.WidthsError as error:
+            print(f"stiltra: {error}", file=sys.stderr)
+            return 1
+        sources = [args.config, args.template, f"{args.retarget.rstrip('/')}/CELL.json",
+                   platform_path(args.kit_lef), *([args.times] if args.times else [])]
+        out = Path(args.report)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(widths.report(found, times, run, sources))
+        for cell, over, bound in widths.over_bound(found.cells):
+            print(f"over its bound, for signoff/pending: {widths.pending_row(cell, over, bound)}")
 
     if args.command == "pin-access":
         from . import pinaccess

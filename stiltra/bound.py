@@ -73,7 +73,7 @@ class CellBound:
                     "fingers": band.fingers,
                     "chains": band.chains,
                     "uncontacted": band.uncontacted,
-                    "width": round(band.width * grid, 6),
+                    "width_um": round(band.width * grid, 6),
                 }
                 for name, band in self.bands.items()
             },

@@ -55,8 +55,8 @@ def test_inv_4_by_hand():
     assert bound.record(GRID) == {
         "sites": 3,
         "bands": {
-            "n": {"fingers": 2, "chains": 1, "uncontacted": 0, "width": 1.38},
-            "p": {"fingers": 2, "chains": 1, "uncontacted": 0, "width": 1.38},
+            "n": {"fingers": 2, "chains": 1, "uncontacted": 0, "width_um": 1.38},
+            "p": {"fingers": 2, "chains": 1, "uncontacted": 0, "width_um": 1.38},
         },
     }
 
