@@ -23,7 +23,8 @@ class Solution:
 
 def _model(graph, site=None, pins=None):
     model = cp_model.CpModel()
-    bound = graph.source_width
+    # Room for twice the source's width, so that pins can reach site centres
+    bound = 2 * graph.source_width
     x = {v: model.NewIntVar(0, bound, f"x{v}") for v in range(graph.variables)}
     model.Add(x[graph.origin] == 0)
     for (a, b), weight in sorted(graph.edges.items()):
@@ -62,8 +63,14 @@ def raw_width(graph):
     return solver.Value(x[graph.end])
 
 
-def compact(graph, site, pin_first, pin_pitch, li1_layers=("locali",)):
-    """Fewest sites first, then the shortest li1."""
+def compact(graph, site, pin_first, pin_pitch, pin_nets=(), li1_layers=("locali",)):
+    """Fewest sites first, then the shortest li1, then the least movement from the source.
+
+    The li1 of a pin's net is left out of the li1 objective: shortened, a pin
+    loses its reach over the pin grid's columns, where a router drops its vias.
+    The last objective holds whatever the first two leave free at the source's
+    own x, so the solution does not depend on the solver's search.
+    """
     model, x, sites = _model(graph, site, (pin_first, pin_pitch))
     model.Minimize(sites)
     first = _solve(model, "fewest sites")
@@ -72,8 +79,15 @@ def compact(graph, site, pin_first, pin_pitch, li1_layers=("locali",)):
 
     model, x, sites = _model(graph, site, (pin_first, pin_pitch))
     model.Add(sites == least)
-    spans = sorted({(item.left, item.right) for item in graph.items if item.layer in li1_layers})
-    model.Minimize(sum(x[b] - x[a] for a, b in spans))
+    spans = sorted({(item.left, item.right) for item in graph.items
+                    if item.layer in li1_layers and item.net not in pin_nets})
+    moves = []
+    for v in range(graph.variables):
+        move = model.NewIntVar(0, 2 * graph.source_width, f"move{v}")
+        model.AddAbsEquality(move, x[v] - graph.values[v])
+        moves.append(move)
+    weight = 2 * graph.variables * graph.source_width + 1
+    model.Minimize(weight * sum(x[b] - x[a] for a, b in spans) + sum(moves))
     second = _solve(model, "shortest li1")
     conflicts += second.NumConflicts()
     values = {v: second.Value(var) for v, var in x.items()}

@@ -30,6 +30,8 @@ class VerticalMap:
         t = target.units
         if u("ndiff.bottom") != t("ndiff.bottom") or u("rails.ground_y") != t("rails.ground_y"):
             raise ConstraintError("the templates' N bands start at different heights")
+        if u("rails.power_y") - u("pdiff.top") != t("rails.power_y") - t("pdiff.top"):
+            raise ConstraintError("the templates' P bands end at different depths under the power rail")
         self.n_bottom = u("ndiff.bottom")
         self.n_top = self.n_bottom + u("ndiff.max_finger")
         self.p_top = u("pdiff.top")
@@ -46,6 +48,8 @@ class VerticalMap:
             raise ConstraintError("a band's scaled devices pass the target's finger budget")
         self.n_shift = target_n_top - self.n_top
         self.p_shift = target_p_bottom - self.p_bottom
+        if self.p_shift < self.n_shift:
+            raise ConstraintError("the target's gap between the bands is narrower than the source's")
         self.top_shift = self.target_p_top - self.p_top
         self.cut = (self.n_top + self.p_bottom) // 2
 
@@ -303,7 +307,7 @@ def build(items, source_width, rules, site, pin_first, pin_pitch):
         margin = rules.half_spacing(item.layer) if item.role != "label" else 0
         keep(graph.origin, item.left, margin)
         keep(item.right, graph.end, margin)
-        if item.role == "label" and item.payload == "pin":
+        if item.role == "label" and item.payload[0] == "pin":
             graph.pins.append(item)
 
     for position, i in enumerate(order):

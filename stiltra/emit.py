@@ -35,7 +35,7 @@ def column_contacts(x1, x2, y1, y2, contact, pitch):
 
 
 def strap(zone, li1):
-    """The li1 over one terminal's contacts."""
+    """The li1 over one terminal's contacts, as the source's wires bring it."""
     return [Rect(max(r.x1, zone.x1), max(r.y1, zone.y1), min(r.x2, zone.x2), min(r.y2, zone.y2))
             for r in li1 if r.overlaps(zone)]
 
@@ -47,7 +47,7 @@ def straps(drawing):
     bare = geometry.strips(li1, zones)
     kept = []
     for zone, _terminal in drawing.straps:
-        kept += strap(zone, li1)
+        kept += strap(zone, li1) + [zone]
     drawing.layers["locali"] = bare + kept
 
 

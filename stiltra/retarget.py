@@ -55,7 +55,9 @@ def _fold_devices(rec, target, target_template):
             fold.Device(d.name, d.gate, d.fingers[0].left, d.fingers[0].right, len(d.fingers)) for d in devices))
         result = fold.fold_chain(drawn, targets, budgets[chain.band], least[chain.band])
         folded[chain.band] += list(result.chains)
-        breaks += [{"band": chain.band, "device": b.device, "next": b.next, "net": b.net} for b in result.breaks]
+        breaks += [{"band": chain.band, "device": b.device,
+                    "reason": f"after folding, {b.device} no longer ends on {b.net}, which {b.next} needs"}
+                   for b in result.breaks]
         for item in result.folds:
             folds[item.device] = item
     ratios = {"n": set(), "p": set()}
@@ -167,9 +169,10 @@ def place(rec, vmap, hint_map, folds, target_template):
         r = label.rect
         if label.use == "signal":
             y1, y2 = vmap.centre(r.y1, r.y2)
-            cover = [i for i in li1 if i.net == _net_at(rec, label)]
+            net = _net_at(rec, label)
+            cover = [i for i in li1 if i.net == net]
             y1, y2 = _snap(r.x1, r.x2, y1, y2, cover, grid_pins, label.text)
-            items.append(Item("label", r.x1, r.x2, y1, y2, role="label", payload=("pin", label)))
+            items.append(Item("label", r.x1, r.x2, y1, y2, net, role="label", payload=("pin", label)))
         else:
             y1, y2 = vmap.centre(r.y1, r.y2)
             items.append(Item("label", r.x1, r.x2, y1, y2, role="label", payload=("supply", label)))
@@ -233,7 +236,8 @@ def retarget(source_mag, target_cell, source_template, target_template, source_n
     pin_first, pin_pitch = target_template.units("pins.x_first"), target_template.units("pins.x_pitch")
     graph = constraints.build(items, rec.width, rules, site, pin_first, pin_pitch)
     longest = graph.longest()
-    solution = compact.compact(graph, site, pin_first, pin_pitch)
+    pin_nets = {item.net for item in items if item.role == "label" and item.payload[0] == "pin"}
+    solution = compact.compact(graph, site, pin_first, pin_pitch, pin_nets)
     drawing = draw(rec, items, hints, solution, target_template, rules, vmap)
     properties = [("FIXED_BBOX", f"0 0 {solution.width} {target_template.units('row.height')}"),
                   ("LEFclass", cell.property("LEFclass") or "CORE"),
@@ -378,7 +382,8 @@ def main(args):
             rules = {}
             for reason, _ in errors:
                 rules[reason] = rules.get(reason, 0) + 1
-            record["magic_drc"] = {"count": count, "rules": rules}
+            record["magic_drc_errors"] = count
+            record["magic_drc_rules"] = rules
         json_path.parent.mkdir(parents=True, exist_ok=True)
         json_path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     except (RetargetError, template.TemplateError, recognise.RecogniseError, netlist.NetlistError,
