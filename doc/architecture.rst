@@ -315,7 +315,9 @@ y of the source to the target.
 
 The map never shrinks a distance, so every spacing and enclosure that held in
 y in the source holds in the target. It refuses a ratio under 1, a band that
-would pass the target's finger budget and a y that would land off the grid.
+would pass the target's finger budget, a y that would land off the grid, a
+target gap narrower than the source's and templates whose P bands end at
+different depths under the power rail.
 
 Some shapes are placed with more care than the map alone gives them.
 
@@ -331,9 +333,13 @@ Some shapes are placed with more care than the map alone gives them.
   own implant band in the template, or to the nearest rail, and that is how
   the tap's swapped hints land on the sc16 bands (design review R13).
   Full-width hints stay full width.
-* Magic draws nitride around each poly contact. Where that nitride around a
-  moved contact would stop short of the NPC band by less than npc.2, we add
-  a bridge to the band.
+* Magic draws nitride around each poly contact. A gate contact row moves
+  with its band and no longer lies inside the template's NPC band, and the
+  nitride around it would stop a few nm short of the band, or of a
+  neighbour's, which breaks npc.2. The NPC hint therefore grows, full width,
+  to hold the nitride of every poly contact, as the kit's cells carry
+  full-width nitride strips of their own heights. When that strip comes
+  within npc.4 of a gate the run stops.
 
 The horizontal direction
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -356,13 +362,17 @@ between two shapes becomes an edge of a graph of difference constraints.
   a gate and its diffusion.
 
 Each edge weighs the rule's value, or the source's own distance where that
-was less, so the source's x positions always satisfy the graph. The solver's
-range of x stops at the source's width, so a target is never wider than its
-source.
+was less, so the source's x positions always satisfy the graph. Pin labels
+keep their centres on site centres. The solver's range of x is twice the
+source's width.
 
 ``compact.compact`` solves the graph with CP-SAT twice. The first solve finds
-the fewest sites, and the second, at that number of sites, the shortest total
-li1. Each solve runs with one worker, a fixed seed and a limit on conflicts
+the fewest sites. The second, at that number of sites, finds the shortest
+total li1 and then the least movement from the source's x. It leaves the li1
+of pin nets out of the length: shortened, a pin loses its reach over the
+pin grid's columns, where a router drops its vias. The least movement keeps
+whatever the lengths leave free at the source's place, so the result does
+not hang on the solver's search. Each solve runs with one worker, a fixed seed and a limit on conflicts
 (SEED and CONFLICTS in compact.py), so a run gives the same cell every time,
 and a solve that does not prove its optimum within the limit stops the run.
 ``Graph.longest`` gives the width without sites or pins as the longest path
@@ -374,10 +384,11 @@ Emitting and the record
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The emitter draws each shape at its solved x, fills each diffusion contact
-column with contacts again and keeps the li1 over each terminal's contacts.
+column with contacts again and straps each terminal in li1 over its
+contacts, the column's outline grown by li.5 in y.
 It draws the target template's met1 and li1 rails with an mcon at each site
 centre, the N well, the full-width hints across the new width, STDCELL over
-the cell's box and the NPC bridges. It then makes each Magic plane disjoint,
+the cell's box and the NPC strip. It then makes each Magic plane disjoint,
 contacts over gates over diffusion and poly, and writes the .mag with the
 labels, their ports and the properties that Magic's LEF writer reads
 (FIXED_BBOX, LEFclass, LEFsite and LEFsymmetry).
@@ -402,13 +413,15 @@ its record, build/retarget/CELL.json, which names its generator.
      - each device's target width, drawn and target finger counts and
        finger widths
    * - breaks
-     - each chain break, with its band, devices and net
+     - each chain break, with its band, device and reason
    * - longest_path_um
      - the longest path through the graph in x
    * - solver
      - CP-SAT's status, its conflicts over both solves and the li1 length
-   * - magic_drc
-     - Magic's error count, and the count for each of Magic's reasons
+   * - magic_drc_errors, magic_drc_rules
+     - Magic's error count, and the count for each of Magic's reasons. A
+       cell alone has no tap, so every cell with a well reports nwell.4,
+       and every cell with devices LU.2 and LU.3 too
 
 Magic's script and output stay in build/retarget/CELL.drc/. A DRC error does
 not stop the step. The sign-off's drc check judges the cell.
@@ -424,15 +437,10 @@ Limits of this release
   different ratios, the run stops.
 * The vertical direction is a map, not a compaction, so nothing moves down
   and no band shrinks.
-* Pins are not yet held to site centres. The solver's model has that
-  constraint, but the graph builder looks for pin labels by a tag that the
-  placed labels do not carry, so it passes the solver no pins.
-* The emitter adds no li1 of its own over a contact column. A terminal is
-  strapped where the mapped li1 of the source covers its contacts, which it
-  does while finger counts stay as drawn.
-* tests/test_fold.py and tests/test_bound.py hold fold and bound. The
-  other modules have no tests in this release, and none yet compares the
-  longest path with CP-SAT's raw width.
+* tests/test_fold.py and tests/test_bound.py hold fold and bound, and
+  tests/test_magfile.py, test_recognise.py, test_constraints.py,
+  test_compact.py and test_retarget.py the other modules. The width bound
+  does not count the hvtp rules between scpmos and scpmoshvt fingers yet.
 
 Sign-off
 --------
@@ -452,40 +460,6 @@ run, and we never edit them. Our own configuration holds the cell list, the
 paths of the built views under build/, the [[rebuilt]] entries that compare
 committed views with built ones (design review R4), and two cold corners for
 the logic check until characterisation lands (design review R15).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 15 85
-
-   * - check
-     - asks
-   * - drc
-     - Each layout is clean in the kit's rules, and a row cell is placed
-       between taps.
-   * - abutment
-     - Row cells are clean side by side, in every pair and flip.
-   * - lvs
-     - Each layout matches its schematic.
-   * - pex
-     - Extraction gives each layout's netlist with parasitics, which the
-       other checks simulate.
-   * - logic
-     - Each extracted cell does in ngspice what its Verilog model says.
-   * - lef
-     - Each LEF is true of its layout.
-   * - original
-     - No cell equals a kit cell in diffusion, poly and first metal.
-   * - routed
-     - A routed block uses every row cell, and its GDS passes DRC and LVS.
-   * - liberty, arcs
-     - OpenSTA and Yosys read the Liberty files, which agree with the other
-       views and with fresh simulations.
-   * - spec
-     - Every binding row of the specification holds after extraction,
-       over corners and mismatch.
-   * - rebuilt, goals, faults, lock
-     - The project's own checks of the committed views, the goals, the
-       planted faults and the locked limits.
 
 signoff/pending holds a row for everything that is not met yet, each with its
 reason. A row keyed by a configuration and check stands for a failing item of
@@ -518,9 +492,9 @@ library (design review R16).
      - tests/faults/cut_xor_node.patch
      - lvs, and logic in a second entry
 
-None of the three patches or entries is written in this release, and each
-fault stands in signoff/pending. The cut XOR node also waits for fatg in
-sc16.
+The unstrapped_drain patch is written, and its entry fails
+lvs:stiltra_sc16__inv_4. The other two wait for the sc16 adders and stand
+in signoff/pending.
 
 What comes next
 ---------------
@@ -544,9 +518,7 @@ row of eight 4:2 compressors, and inverters, buffers, ties, taps and fill,
 and OpenSTA will time it with our Liberty.
 
 The study will compare every topology in both templates with the kit's
-fa_1, fa_2 and ha_1. doc/results/widths.md will give each sc16 cell's width
-beside its bound and the kit's cell, with the retarget times of the run that
-it names.
+fa_1, fa_2 and ha_1.
 
 The next release adds the complementary pass-transistor adder (fcpl), the
 16-transistor adder (fa16) and retargeting from sc16 back down to 2.72 um

@@ -26,7 +26,12 @@ Findings of the first review
      - breaks a requirement
      - An odd finger count keeps both end nets. Inside a chain the
        retargeter takes the next odd count that fits before it splits.
-     - Not covered yet: the retargeter is not written.
+     - tests/test_fold.py: test_r1_odd_count_keeps_both_end_nets folds
+       B at 2.10 um into three fingers and keeps n1 and n2 apart,
+       test_r1_split_when_three_fingers_fall_under_least_width shows the
+       split, and test_r1_transmission_gate_pair_of_one_finger_each the
+       transmission-gate chain. The retargeter folds each chain with
+       fold_chain.
    * - R2
      - xschem with the kit's xschemrc writes .subckt and .ends as
        comments, so LVS finds no subcircuit of the cell's name.
@@ -63,9 +68,10 @@ Findings of the first review
      - Every Makefile rule lists exactly what its step reads. The Verilog
        model rule, for one, waits for the schematic netlist whose ports it
        reads.
-     - CI's ``make -j`` on a fresh clone covers the rules that exist, and
-       the rules now take the template from their pattern. The retarget
-       rule is not written yet.
+     - The retarget rule lists the sc8 layout, both schematic netlists
+       (the filler's source has none), both templates and the rule table.
+       CI's ``make -j`` on a fresh clone builds all seven sc16 cells
+       (doc/results/ci.md names the run).
    * - R6
      - The sc16 block had no inv_2 and no ha_2, and 'routed' needs every
        row cell.
@@ -99,7 +105,11 @@ Findings of the first review
        needless split never reached the miss list.
      - breaks a requirement
      - The bound comes from the folded devices alone.
-     - Not covered yet: the bound is not written.
+     - tests/test_bound.py: test_needless_split_leaves_the_bound_unchanged
+       gives one chain and the same fingers split in two the same bound,
+       and test_inv_4_by_hand holds the bound to a hand calculation.
+       doc/results/widths.md sets each sc16 cell's sites beside its
+       bound and its breaks.
    * - R10
      - With HOME empty xschem exits 1 with no netlist and no message.
      - blocks the mission
@@ -189,10 +199,15 @@ run. All four cases hold for the plan as written.
        and LVS in sc8 and is then refused by the retargeter. Mixed
        thresholds in one P band also bring hvtp width and spacing rules
        into diffusion sharing and the width bound.
-     - The retargeter's pending row now says that it must accept scpmos
-       beside scpmoshvt, with the hvtp rules in its rule table, constraint
-       graph and width bound.
-     - Not covered yet: the retargeter is not written.
+     - The retargeter must accept scpmos beside scpmoshvt, with the hvtp
+       rules in its rule table, constraint graph and width bound.
+     - rules/sky130.toml holds hvtp.1, hvtp.2, hvtp.3 and hvtp.4, recognition
+       takes scpmos as pfet_01v8, and the constraint graph holds hvtp.4
+       between an HVTP hint and an scpmos gate and hvtp.3 around an
+       scpmoshvt gate (tests/test_constraints.py). The width bound does not
+       count them yet, and that stands in signoff/pending
+       (stiltra:retarget:mixed_threshold) until fa14 brings the first cell
+       with both.
 
 Findings of the review of the retargeter changes
 ------------------------------------------------
@@ -224,8 +239,10 @@ scale as the first review's.
        total width and finger count before matching, and fold re-folds from
        the total, so sc16 inv_4 gets two 2.00 um P fingers and two 1.30 um
        N fingers.
-     - Not covered yet: the recogniser and its test of the inv_2 case come
-       with the retargeter (stiltra:retarget).
+     - tests/test_fold.py: test_r12_merged_inverter_refolds_from_the_total.
+       tests/test_retarget.py reads sc16 inv_4 back and finds two 2.00 um
+       P fingers and two 1.30 um N fingers, and tests/test_recognise.py
+       finds sc8 inv_2 as two devices of two fingers each.
    * - R13
      - The sc8 tap has psubdiff under the ground rail and nsubdiff under the
        power rail, crossed by no poly, with swapped implant hints. The
@@ -236,9 +253,11 @@ scale as the first review's.
      - Tap diffusion is part of the drawing conventions, and implant hints
        are carried band by band (the strip under each rail, the N band, the
        P band) onto the sc16 band edges.
-     - Not covered yet: waits for the retargeter and stiltra_sc16__tap_1.
-       The sc16 band edges that the hints move onto are in
-       templates/sc16.toml.
+     - tests/test_retarget.py holds the implant hints of
+       stiltra_sc16__tap_1 to the sc16 bands around its tap diffusion.
+       stiltra_sc16__tap_1 is library.tap of signoff/sc16.toml, and drc and
+       abutment pass for every sc16 cell in ``signoff run
+       signoff/sc16.toml``.
    * - R14
      - A one-site sc8 filler has the rails, mcon and nwell and no diffusion
        or poly, which is exactly the kit's fill_1 in the layers that
@@ -274,4 +293,8 @@ scale as the first review's.
        (``make build/mag/sc16/CELL.mag``) and names it in ``fails``
        (lvs:CELL), and the retarget benchmark reports the fault build's
        time.
-     - Not covered yet: no fault entry exists (stiltra:fault:*).
+     - The unstrapped_drain entry of signoff/sc16.toml builds
+       ``make build/mag/sc16/stiltra_sc16__inv_4.mag`` alone and fails
+       lvs:stiltra_sc16__inv_4. ``make retarget-times`` times that build,
+       and doc/results/widths.md gives the time. The other two faults wait
+       for the sc16 adders (signoff/pending).

@@ -134,7 +134,8 @@ def test_kit_full_adder_has_eight_on_a_and_b(rules):
 
 # The committed report and the pending list
 def committed_lefs():
-    return [ROOT / "lef" / "sc8" / f"{cell}.lef" for cell in library.cells(ROOT / "signoff" / "sc8.toml")]
+    return [ROOT / "lef" / template / f"{cell}.lef" for template in ("sc8", "sc16")
+            for cell in library.cells(ROOT / "signoff" / f"{template}.toml")]
 
 
 def test_report_is_fresh(rules):

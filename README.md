@@ -2,7 +2,7 @@
 
 Stiltra is a standard-cell library for SKY130. We draw full adders by hand in the 2.72 um rows that abut sky130_fd_sc_hd (the sc8 template), and a Python retargeter moves them into a 16-track, 5.44 um template at doubled drive (sc16), keeping their diffusion sharing and pass-transistor structure. Every cell has to be clean in DRC and LVS, work after extraction from -40 to 125 C, abut its neighbours and route in a real block.
 
-The plan is in the architecture document and its design review. The project's record of that review is doc/design_review.rst, and the template numbers with their reasons are in doc/templates.rst.
+doc/architecture.rst is our account of the design: the flow, the templates, the retargeter as it is built and what comes next. The plan it follows is the architecture document and its design review. The project's record of that review is doc/design_review.rst, and the template numbers with their reasons are in doc/templates.rst.
 
 ## What is built so far
 
@@ -18,11 +18,25 @@ The plan is in the architecture document and its design review. The project's re
 | stiltra_sc8__tie_1 | tie high and low (HI, LO) | 3 | 3.75 |
 | stiltra_sc8__tap_1 | well and substrate tap | 1 | 1.25 |
 
-The areas are the figures of `signoff run signoff/sc8.toml` in `.ci/run` (doc/results/ci.md names the commit). fatg_1 is four sites over its goal of sky130_fd_sc_hd__fa_1's 16, and that stands in signoff/pending. doc/cells.rst describes each cell, and templates/sc16.toml, lef/sc16/ and flow/sc16/ hold the sc16 template, whose rail width comes from the study in doc/results/rail.md. Everything else of the plan is listed in signoff/pending with its reason.
+The areas are the figures of `signoff run signoff/sc8.toml` in `.ci/run` (doc/results/ci.md names the commit). fatg_1 is four sites over its goal of sky130_fd_sc_hd__fa_1's 16, and that stands in signoff/pending. doc/cells.rst describes each cell.
+
+The retargeter, `python -m stiltra retarget`, moves seven sc8 cells into the sc16 template at twice their drive. Their schematics are in schematics/sc16/, and `make retarget` writes their layouts to build/mag/sc16/.
+
+| cell | retargeted from | sites | area (um2) |
+|---|---|---|---|
+| stiltra_sc16__inv_2 | stiltra_sc8__inv_1 | 3 | 7.51 |
+| stiltra_sc16__inv_4 | stiltra_sc8__inv_2 | 3 | 7.51 |
+| stiltra_sc16__buf_2 | stiltra_sc8__buf_1 | 3 | 7.51 |
+| stiltra_sc16__buf_4 | stiltra_sc8__buf_2 | 4 | 10.01 |
+| stiltra_sc16__tie_2 | stiltra_sc8__tie_1 | 3 | 7.51 |
+| stiltra_sc16__tap_1 | stiltra_sc8__tap_1 | 1 | 2.50 |
+| stiltra_sc16__fill_1 | stiltra_sc8__fill_1 | 1 | 2.50 |
+
+Each is at the width bound of its folded devices, and doc/results/widths.md sets each beside its bound and the kit's cell, with the run that made the figures. templates/sc16.toml, lef/sc16/ and flow/sc16/ hold the sc16 template, whose rail width comes from the study in doc/results/rail.md. Everything else of the plan is listed in signoff/pending with its reason.
 
 ## The sc8 filler
 
-cells/sc8/stiltra_sc8__fill_1.tcl draws a one-site filler of rails alone, the source from which the retargeter will make stiltra_sc16__fill_1. It is not on the sc8 cell list. In diffusion, poly and first metal, which the sign-off's 'original' check compares, it is exactly sky130_fd_sc_hd__fill_1, so sc8 rows take the kit's fill cells instead (design review R14). `make` draws it with the listed cells, from the list SOURCES_sc8 in the Makefile, and builds and signs off nothing else for it.
+cells/sc8/stiltra_sc8__fill_1.tcl draws a one-site filler of rails alone, the source from which the retargeter makes stiltra_sc16__fill_1. It is not on the sc8 cell list. In diffusion, poly and first metal, which the sign-off's 'original' check compares, it is exactly sky130_fd_sc_hd__fill_1, so sc8 rows take the kit's fill cells instead (design review R14). `make` draws it with the listed cells, from the list SOURCES_sc8 in the Makefile, and builds and signs off nothing else for it.
 
 The sc8 block places and routes every listed sc8 cell in the kit's sky130hd rows, between the kit's flip-flops and fill cells, and the sign-off's routed check judges its GDS. doc/results/blocks.md describes it and gives its figures.
 
@@ -31,8 +45,8 @@ The sc8 block places and routes every listed sc8 cell in the kit's sky130hd rows
 On a fresh machine of the project's kind (Debian with the open tools and $PDK_ROOT holding sky130A):
 
 ```
-make          # draws every cell in Magic, netlists the schematics, writes LEF, Verilog and the sc16 site and tracks, and builds the sc8 block, all under build/
-make test     # the Python tests, every cell and view again, then signoff run signoff/sc8.toml
+make          # draws the sc8 cells in Magic, netlists the schematics, retargets the sc16 cells, writes LEF, Verilog and the sc16 site and tracks, and builds the sc8 block, all under build/
+make test     # the Python tests, every cell and view again, then signoff run on signoff/sc8.toml and signoff/sc16.toml
 ```
 
 Both first make a virtual environment, .venv, with numpy, networkx, ortools, pytest and klayout from PyPI. `.ci/run` does what CI does: the same environment, every view with `make -j`, then `make test`. `make views` copies the small views (LEF, Verilog, the sc16 site LEF and track file, the block netlist) from build/ to their committed places for a commit.
@@ -60,19 +74,21 @@ To add an sc8 cell, say stiltra_sc8__nand2_1:
 
 The sc8 block must find every listed cell a place (design review R6). A cell of a family that stiltra/block.py does not know, such as a first NAND, stops `make` with the cell's name until the generator gives it one.
 
+To add an sc16 cell, put it on the list in signoff/sc16.toml, name its sc8 source and the kit's cell to compare it with in `[retarget.cells]` of templates/sc16.toml, and draw its schematic in schematics/sc16/ with every device under the name of its source's instance, at the width that the new drive needs. The retargeter takes each device's target width from that instance.
+
 A goal or specification row that it must meet belongs to the locked limits file, which we don't edit. What it does not meet yet goes in signoff/pending with its reason.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Magic | drawing (cells/sc8/*.tcl), GDS and LEF, and the sc8 block's GDS (flow/sc8/block_gds.tcl) |
+| Magic | drawing (cells/sc8/*.tcl), GDS and LEF, the DRC count of each retargeted cell, and the sc8 block's GDS (flow/sc8/block_gds.tcl) |
 | xschem | schematic netlists, with lvs_netlist set |
 | ngspice | simulation benches and studies |
 | KLayout | the kit's DRC deck on the rail case of design review R3, in the tests |
 | OpenROAD | placing and routing the sc8 block (flow/sc8/block.tcl), and a floorplan on the sc16 site with its tracks, in the tests |
 | Icarus Verilog | the cells' Verilog models, and the sc8 block against a + b with the kit's models, in the tests |
-| Python 3.11 | the stiltra package and its tests |
+| Python 3.11 | the stiltra package and its tests, with networkx (the schematic match and the longest path) and OR-Tools CP-SAT (compaction) |
 | signoff | the project's sign-off, and the extracted netlists that our benches simulate |
 
 The project needs the sign-off command `signoff` on the PATH. It judges what the build made: DRC, LVS, extraction, LEF, originality, abutment, logic, the rebuilt views and the goals. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
@@ -87,10 +103,10 @@ Every package that the plan names is served by PyPI, so none stands in for anoth
 | rules/ | sky130.toml, the rule values that the loader uses, each with its rule name |
 | cells/ | the Magic drawing procedures, cells/sc8/*.tcl (one script a cell) and the output functions |
 | schematics/ | xschem schematics and symbols, and the netlist script |
-| stiltra/ | the Python package: template loader, cell list, Verilog model writer, site LEF and track writer, LEF reader and pin-access count, block generator and block figures, width report |
+| stiltra/ | the Python package: the retargeter (magfile, recognise, fold, bound, constraints, compact, emit, retarget, magic), template loader, cell list, Verilog model writer, site LEF and track writer, LEF reader and pin-access count, block generator and block figures, width report |
 | lef/, verilog/ | committed views, rebuilt and compared in every sign-off, the sc16 site LEF and the block netlist (verilog/blocks/) |
 | flow/ | flow/sc8/, the OpenROAD and Magic scripts of the sc8 block, and flow/sc16/tracks.tcl, the OpenROAD tracks of the sc16 rows |
-| signoff/ | the configuration with its cell list, the locked limits and the pending list |
+| signoff/ | a configuration for each template with its cell list, the locked limits and the pending list |
 | bench/ | ngspice benches, the rail study, the carry-chain bench and the retarget benchmark |
-| doc/ | templates.rst, cells.rst, design_review.rst and results/ |
-| tests/ | pytest, with cases/ for the tests' own inputs |
+| doc/ | architecture.rst, templates.rst, cells.rst, design_review.rst and results/ |
+| tests/ | pytest, with cases/ for the tests' own inputs, and faults/, the planted faults that the sign-off applies to a copy |
