@@ -49,6 +49,9 @@ def _solve(model, what):
     solver.parameters.random_seed = SEED
     solver.parameters.max_number_of_conflicts = CONFLICTS
     status = solver.Solve(model)
+    if status == cp_model.INFEASIBLE:
+        raise CompactError(f"{what}: CP-SAT finds the constraints INFEASIBLE; no placement fits in twice "
+                           f"the source's width with the pins on site centres")
     if status != cp_model.OPTIMAL:
         raise CompactError(f"{what}: CP-SAT ended {solver.StatusName(status)} within {CONFLICTS} conflicts, "
                            f"so the fewest sites are not proven")

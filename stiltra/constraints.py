@@ -156,8 +156,10 @@ class Rules:
         grid = template.grid
         r = {key: round(rule.value / grid) for key, rule in template.rules.items()}
         self.r = r
+        # Diffusion spacing holds between diffusion shapes. A contact keeps
+        # its distance through its enclosure, and a gate through licon.11.
         self.classes = {
-            "diff": DIFF | GATES,
+            "diff": DIFF - CONTACTS,
             "poly": POLY,
             "li1": LI,
             "met1": M1,
@@ -181,10 +183,15 @@ class Rules:
             return [layer]
         return [name for name, members in self.classes.items() if layer in members]
 
-    def between(self, a, b):
-        """Spacing between two layers facing each other, or None."""
+    def between(self, a, b, one_diffusion=False):
+        """Spacing between two layers facing each other, or None.
+
+        Pieces of one diffusion, such as the terminals on either side of a
+        gate, keep no diffusion spacing between them.
+        """
         r = self.r
-        shared = [self.spacing[c] for c in self.classes_of(a) if c in self.classes_of(b) and c in self.spacing]
+        shared = [self.spacing[c] for c in self.classes_of(a) if c in self.classes_of(b) and c in self.spacing
+                  and not (one_diffusion and c == "diff")]
         values = list(shared)
         pair = {a, b}
         diff_contacts = {"ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont"}
@@ -310,11 +317,21 @@ def build(items, source_width, rules, site, pin_first, pin_pitch):
         if item.role == "label" and item.payload[0] == "pin":
             graph.pins.append(item)
 
+    # Diffusion regions: a chain's terminals and gates are one
+    diffusion = geometry.Joins(len(items))
+    active = [k for k, item in enumerate(items) if item.layer in DIFF | GATES]
+    for position, i in enumerate(active):
+        for j in active[position + 1:]:
+            if items[i].y_overlap(items[j], 1) and items[i].x_touch(items[j]):
+                diffusion.union(i, j)
+    region = {id(items[k]): diffusion.find(k) for k in active}
+
     for position, i in enumerate(order):
         a = items[i]
         for j in order[position + 1:]:
             b = items[j]
-            spacing = rules.between(a.layer, b.layer)
+            one = id(a) in region and region.get(id(a)) == region.get(id(b))
+            spacing = rules.between(a.layer, b.layer, one)
             reach = max(spacing or 0, 1)
             if not a.y_overlap(b, reach):
                 continue

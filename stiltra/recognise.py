@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import networkx as nx
 
 from . import geometry
-from .magfile import Rect
+from .magfile import MagCell, Rect
 
 
 class RecogniseError(ValueError):
@@ -124,10 +124,10 @@ def _fail(shape, grid, convention):
     raise RecogniseError(f"{_where(shape, grid)}: {convention}")
 
 
-def _width_from(cell, conventions):
+def _width_from(cell, conventions, name):
     box = cell.property("FIXED_BBOX")
     if box is None:
-        raise RecogniseError(f"{cell_name(cell)}: no FIXED_BBOX property, so the cell has no outline")
+        raise RecogniseError(f"{name}: no FIXED_BBOX property, so the cell has no outline")
     try:
         x1, y1, x2, y2 = (int(word) for word in box.split())
     except ValueError:
@@ -137,10 +137,6 @@ def _width_from(cell, conventions):
             f"FIXED_BBOX {box} is not a whole number of {um(conventions.site, conventions.grid)} um sites "
             f"of height {um(conventions.height, conventions.grid)} um from the origin")
     return x2
-
-
-def cell_name(cell):
-    return getattr(cell, "name", "the cell")
 
 
 def _hints(cell, width, grid):
@@ -289,13 +285,13 @@ def _chains(shapes, c):
                                      f"from {um(low, c.grid)} to {um(high, c.grid)} um")
         fingers = []
         for gate in gates:
-            if gate.rect.width != c.gate_length:
-                _fail(gate, c.grid, f"a gate is {um(c.gate_length, c.grid)} um long")
             for edge, side in ((gate.rect.x1, "left"), (gate.rect.x2, "right")):
                 beside = [d for d in diffs if (d.rect.x2 == edge if side == "left" else d.rect.x1 == edge)
                           and d.rect.y1 < gate.rect.y2 and gate.rect.y1 < d.rect.y2]
                 if not beside:
                     _fail(gate, c.grid, f"poly gates are vertical, with diffusion on the {side}")
+            if gate.rect.width != c.gate_length:
+                _fail(gate, c.grid, f"a gate is {um(c.gate_length, c.grid)} um long")
             covered = sum(min(d.rect.y2, gate.rect.y2) - max(d.rect.y1, gate.rect.y1)
                           for d in diffs if d.rect.x2 == gate.rect.x1 and d.rect.y1 < gate.rect.y2
                           and gate.rect.y1 < d.rect.y2)
@@ -346,8 +342,10 @@ def _merge(chains, types):
 
 def recognise(cell, name, template):
     c = Conventions(template)
+    cell = MagCell(cell.tech, cell.magscale, cell.timestamp, dict(cell.layers), list(cell.labels),
+                   list(cell.properties))
     _check_layers(cell, c)
-    width = _width_from(cell, c)
+    width = _width_from(cell, c, name)
     site = cell.property("LEFsite")
     if site != template["site.name"]:
         raise RecogniseError(f"LEFsite {site} is not the {template.name} site {template['site.name']}")
@@ -357,14 +355,13 @@ def recognise(cell, name, template):
     _name_nets(shapes, joins, cell.labels, c)
     chains = _chains(shapes, c)
     devices = _merge(chains, c.types)
+    middle = (c.n_band[1] + c.p_band[0]) // 2
     for shape in shapes:
-        if shape.layer in TAP_DIFF and not shape.template:
-            in_rail_strip = shape.rect.y2 <= c.n_band[1] or shape.rect.y1 >= c.p_band[0]
-            if not in_rail_strip:
-                _fail(shape, c.grid, "tap diffusion is a contact column under a rail")
+        if shape.layer in ("psubdiff", "psubdiffcont") and shape.rect.y2 > middle:
+            _fail(shape, c.grid, "a substrate tap is a contact column under the ground rail")
     for shape in shapes:
-        if shape.layer in {"poly"} and not shape.template:
-            pass
+        if shape.layer in ("nsubdiff", "nsubdiffcont") and shape.rect.y1 < middle:
+            _fail(shape, c.grid, "a well tap is a contact column under the power rail")
     hints = _hints(cell, width, c.grid)
     nets = sorted({s.net for s in shapes if s.net})
     return Recognised(name, width, shapes, devices, chains, list(cell.labels), hints,
@@ -375,9 +372,9 @@ def recognise(cell, name, template):
 
 def _graph(devices, ports):
     graph = nx.Graph()
-    for index, (model, width, gate, nets) in enumerate(devices):
+    for index, (model, width, length, gate, nets) in enumerate(devices):
         node = ("device", index)
-        graph.add_node(node, kind="device", model=model, width=width)
+        graph.add_node(node, kind="device", model=model, width=width, length=length)
         roles = {}
         roles.setdefault(gate, []).append("g")
         for net in nets:
@@ -391,14 +388,15 @@ def _graph(devices, ports):
 def match(recognised, subckt, grid):
     """Name every drawn device after the schematic instance it matches."""
     ports = set(subckt.ports)
-    drawn = [(d.model, d.width, d.gate, d.nets) for d in recognised.devices]
-    schematic = [(i.model, i.width, i.gate, (i.drain, i.source)) for i in subckt.instances]
+    drawn = [(d.model, d.width, d.fingers[0].rect.width, d.gate, d.nets) for d in recognised.devices]
+    schematic = [(i.model, i.width, i.length, i.gate, (i.drain, i.source)) for i in subckt.instances]
     left = _graph(drawn, ports)
     right = _graph(schematic, ports)
     matcher = nx.algorithms.isomorphism.GraphMatcher(
         left, right,
         node_match=lambda a, b: a["kind"] == b["kind"] and a.get("model") == b.get("model")
-        and a.get("width") == b.get("width") and a.get("port") == b.get("port"),
+        and a.get("width") == b.get("width") and a.get("length") == b.get("length")
+        and a.get("port") == b.get("port"),
         edge_match=lambda a, b: a["roles"] == b["roles"])
     if matcher.is_isomorphic():
         mapping = matcher.mapping
@@ -408,8 +406,9 @@ def match(recognised, subckt, grid):
         return
     # Name the first drawn device that has no counterpart of its kind
     for index, device in enumerate(recognised.devices):
-        model, width, gate, nets = drawn[index]
+        model, width, length, gate, nets = drawn[index]
         candidates = [i for i in subckt.instances if i.model == model and i.width == width
+                      and i.length == length
                       and (gate not in ports or i.gate == gate)
                       and all(n not in ports or n in (i.drain, i.source) for n in nets)]
         if not candidates:

@@ -86,14 +86,19 @@ def _hint_map(source, target):
         return own, [u("rails.ground_y"), u("rails.power_y")]
 
     def place(layer, y):
-        own_s, rails_s = anchors(source, layer)
-        own_t, rails_t = anchors(target, layer)
-        options = [(abs(y - a), 0, k, "own") for k, a in enumerate(own_s)] + \
-                  [(abs(y - a), 1, k, "rail") for k, a in enumerate(rails_s)]
-        _, _, k, kind = min(options)
-        if kind == "own":
-            return own_t[k] + (y - own_s[k])
-        return rails_t[k] + (y - rails_s[k])
+        # A tap's swapped implant lies in the other implant's band, so each
+        # edge keeps its distance to the nearest edge of either implant band,
+        # its own layer's first, or to the nearest rail.
+        options = []
+        for priority, kind in enumerate([layer] + [other for other in ("NSDM", "PSDM") if other != layer]):
+            source_edges, _ = anchors(source, kind)
+            target_edges, _ = anchors(target, kind)
+            options += [(abs(y - a), priority, a, b) for a, b in zip(source_edges, target_edges)]
+        _, source_rails = anchors(source, layer)
+        _, target_rails = anchors(target, layer)
+        options += [(abs(y - a), 9, a, b) for a, b in zip(source_rails, target_rails)]
+        _, _, a, b = min(options)
+        return b + (y - a)
     return place
 
 
@@ -253,6 +258,7 @@ def retarget(source_mag, target_cell, source_template, target_template, source_n
         "width_um": round(solution.width * grid, 6),
         "source_sites": rec.width // site,
         "bound": least.record(grid),
+        "over_bound": solution.sites - least.sites,
         "breaks": breaks,
         "folds": [{"device": d.name, "band": d.band, "width_um": round(folds[d.name].target * grid, 6),
                    "drawn_fingers": len(d.fingers), "fingers": folds[d.name].fingers,
@@ -346,15 +352,6 @@ def _npc_band(drawing, rules, template):
                     f"the NPC band that holds every gate contact ({band.y1} to {band.y2}) comes within "
                     f"npc.4 of the {layer} gate at x = {gate.x1}; the gate contact rows need their own strips")
     drawing.hints["NPC"] = [band]
-
-
-def write_outputs(out, record, mag_path, json_path):
-    mag_path = Path(mag_path)
-    mag_path.parent.mkdir(parents=True, exist_ok=True)
-    mag_path.write_text(magfile.write(out))
-    json_path = Path(json_path)
-    json_path.parent.mkdir(parents=True, exist_ok=True)
-    json_path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
 
 
 def main(args):

@@ -60,9 +60,6 @@ def test_band_map_off_the_grid_fails():
 
 # rules between layers
 
-@pytest.mark.xfail(strict=True, reason=(
-    "Rules.between puts a diffusion contact and a gate in one spacing class 'diff', so difftap.3 "
-    "(0.27 um) outweighs licon.11 (0.055 um)"))
 @pytest.mark.parametrize("contact, gate", [("ndiffc", "scnmos"), ("pdiffc", "scpmoshvt")])
 def test_diffusion_contact_beside_gate_is_licon_11(contact, gate):
     assert RULES.between(contact, gate) == RULES.between(gate, contact) == rule("licon.11")

@@ -37,10 +37,6 @@ def test_refused_drawing(case):
     assert convention in str(error.value)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "a gate 0.70 um wide in x and 0.15 um tall with diffusion above and below is refused by the "
-    "gate-length check ('a gate is 0.150 um long'), which runs before the vertical-gate check, "
-    "so the message names the wrong convention"))
 def test_horizontal_gate_is_refused_as_horizontal():
     with pytest.raises(RecogniseError) as error:
         recognised("inv_horizontal_gate.mag")
@@ -57,18 +53,12 @@ def test_schematic_of_another_width_names_the_drawn_device():
     assert "W 0.650 um in 1 finger(s), gate A, nets VGND and Y" in message
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "match compares model, width and nets but not length, so a schematic device of L = 0.18 um "
-    "matches a drawn 0.15 um gate"))
 def test_schematic_of_another_length_fails():
     rec = recognised("inv.mag")
     with pytest.raises(RecogniseError, match="the drawn N device at x = 0.400 um"):
         recognise.match(rec, netlist.read(CASES / "inv_other_length.spice", "inv"), SC8.grid)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the tap check asks only that tap diffusion end below the N band's top or start above the P band's "
-    "bottom, not that psubdiff sits under the ground rail and nsubdiff under the power rail"))
 def test_swapped_taps_are_refused():
     with pytest.raises(RecogniseError, match=r"psubdiff\w* at \(0\.145, [0-9.]+\) to \(0\.315, "):
         recognise.recognise(magfile.read(CASES / "tap_swapped.mag"), "tap", SC8)

@@ -97,10 +97,6 @@ def test_no_tap_implant_over_the_other_tap(cells):
     assert not any(rect.overlaps(tap(cell, "nsubdiff")) for rect in hints(cell, "PSDM"))
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the tap's PSDM top edge moves with the nearest edge of the template's own PSDM band (3.08 um) and "
-    "lands at 2.70 um, past the N band's implant top at 1.89 um; the hint map anchors a hint to its own "
-    "layer's band, not to the band it lies in"))
 def test_tap_psdm_lies_under_the_ground_rail_and_n_band(cells):
     cell, _ = cells["stiltra_sc16__tap_1"]
     low, high = span("implant.nsdm")
@@ -108,9 +104,6 @@ def test_tap_psdm_lies_under_the_ground_rail_and_n_band(cells):
     assert low <= rect.y1 and rect.y2 <= high
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the tap's NSDM bottom edge moves with the nearest edge of the template's own NSDM band (1.89 um) and "
-    "lands at 2.27 um, below the P band's implant at 3.08 um and the N well at 3.025 um"))
 def test_tap_nsdm_lies_under_the_p_band_and_power_rail(cells):
     cell, _ = cells["stiltra_sc16__tap_1"]
     low, high = span("implant.psdm")
