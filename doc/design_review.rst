@@ -239,10 +239,14 @@ scale as the first review's.
        total width and finger count before matching, and fold re-folds from
        the total, so sc16 inv_4 gets two 2.00 um P fingers and two 1.30 um
        N fingers.
-     - tests/test_fold.py: test_r12_merged_inverter_refolds_from_the_total.
-       tests/test_retarget.py reads sc16 inv_4 back and finds two 2.00 um
-       P fingers and two 1.30 um N fingers, and tests/test_recognise.py
-       finds sc8 inv_2 as two devices of two fingers each.
+     - tests/test_recognise.py:
+       test_inv_2_fingers_merge_into_schematic_devices finds sc8 inv_2 as
+       two devices of two fingers each, named after XMN1 and XMP1.
+       tests/test_fold.py: test_r12_merged_inverter_refolds_from_the_total.
+       tests/test_retarget.py:
+       test_inv_4_fingers_from_the_merged_inv_2_devices reads sc16 inv_4
+       back and finds two 2.00 um P fingers and two 1.30 um N fingers. The
+       unstrapped_drain fault changes inv_4, and lvs catches it.
    * - R13
      - The sc8 tap has psubdiff under the ground rail and nsubdiff under the
        power rail, crossed by no poly, with swapped implant hints. The
@@ -254,7 +258,11 @@ scale as the first review's.
        are carried band by band (the strip under each rail, the N band, the
        P band) onto the sc16 band edges.
      - tests/test_retarget.py holds the implant hints of
-       stiltra_sc16__tap_1 to the sc16 bands around its tap diffusion.
+       stiltra_sc16__tap_1 to the sc16 bands around its tap diffusion
+       (test_tap_psdm_holds_the_psubdiff,
+       test_tap_psdm_lies_under_the_ground_rail_and_n_band and their NSDM
+       pair), and tests/test_recognise.py refuses a tap with its sides
+       swapped.
        stiltra_sc16__tap_1 is library.tap of signoff/sc16.toml, and drc and
        abutment pass for every sc16 cell in ``signoff run
        signoff/sc16.toml``.

@@ -244,7 +244,7 @@ def _related(a, b, rules):
     return rules.enclosure(a.layer, b.layer) is not None or rules.enclosure(b.layer, a.layer) is not None
 
 
-def build(items, source_width, rules, site, pin_first, pin_pitch):
+def build(items, source_width, rules):
     """The horizontal constraint graph of the target shapes.
 
     Every x edge is a variable. Edges at one x in the source that belong to

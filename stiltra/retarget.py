@@ -5,7 +5,7 @@ from pathlib import Path
 from . import bound, compact, constraints, emit, fold, geometry, magfile, netlist, recognise
 from .constraints import Item, VerticalMap
 from .magfile import Rect
-from .recognise import CONTACTS, GATES, TAP_DIFF
+from .recognise import CONTACTS, GATES
 
 
 class RetargetError(ValueError):
@@ -140,8 +140,6 @@ def place(rec, vmap, hint_map, folds, target_template):
             for body in BODIES[shape.layer]:
                 b1, b2 = vmap(r.y1), vmap(r.y2)
                 items.append(Item(body, r.x1, r.x2, min(b1, y1), max(b2, y2), shape.net))
-        elif shape.layer in TAP_DIFF:
-            items.append(Item(shape.layer, r.x1, r.x2, vmap(r.y1), vmap(r.y2), shape.net))
         else:
             items.append(Item(shape.layer, r.x1, r.x2, vmap(r.y1), vmap(r.y2), shape.net))
     # Gates take their fold widths, which the band map must give
@@ -239,7 +237,7 @@ def retarget(source_mag, target_cell, source_template, target_template, source_n
     rules = constraints.Rules(target_template)
     site = target_template.units("site.width")
     pin_first, pin_pitch = target_template.units("pins.x_first"), target_template.units("pins.x_pitch")
-    graph = constraints.build(items, rec.width, rules, site, pin_first, pin_pitch)
+    graph = constraints.build(items, rec.width, rules)
     longest = graph.longest()
     pin_nets = {item.net for item in items if item.role == "label" and item.payload[0] == "pin"}
     solution = compact.compact(graph, site, pin_first, pin_pitch, pin_nets)

@@ -22,7 +22,7 @@ def graph_of(cell):
     folds, _, _, ratios = retarget._fold_devices(rec, target, SC16)
     vmap = constraints.VerticalMap(SC8, SC16, ratios["n"], ratios["p"])
     items, _ = retarget.place(rec, vmap, retarget._hint_map(SC8, SC16), folds, SC16)
-    return constraints.build(items, rec.width, constraints.Rules(SC16), SITE, *PINS)
+    return constraints.build(items, rec.width, constraints.Rules(SC16))
 
 
 @pytest.mark.parametrize("cell", SC16_CELLS)

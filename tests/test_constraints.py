@@ -10,8 +10,6 @@ from stiltra.template import Rule
 from built_cells import SC8, SC16
 
 RULES = Rules(SC16)
-SITE = SC16.units("site.width")
-PINS = (SC16.units("pins.x_first"), SC16.units("pins.x_pitch"))
 
 
 def rule(name):
@@ -95,7 +93,7 @@ def li1(x1, y1, width=34, height=100):
 
 def spacing_edge(first, second):
     items = [first, second]
-    graph = constraints.build(items, 300, RULES, SITE, *PINS)
+    graph = constraints.build(items, 300, RULES)
     for (a, b), weight in graph.edges.items():
         assert graph.values[b] - graph.values[a] >= weight, "the source breaks its own graph"
     return graph.edges.get((first.right, second.left))
