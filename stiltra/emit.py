@@ -3,7 +3,6 @@ from .magfile import Label, MagCell, Rect
 from .recognise import GATES
 
 ACTIVE_CONTACTS = ("ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont")
-LI_CONTACTS = ACTIVE_CONTACTS + ("viali",)
 ACTIVE = ("ndiff", "pdiff", "psubdiff", "nsubdiff", "poly")
 ORDER = ("nwell", "pwell", "scnmos", "scpmos", "scpmoshvt", "ndiff", "pdiff", "psubdiff", "nsubdiff",
          "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "poly", "polycont", "locali", "viali", "metal1")

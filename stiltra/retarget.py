@@ -241,7 +241,7 @@ def retarget(source_mag, target_cell, source_template, target_template, source_n
     longest = graph.longest()
     pin_nets = {item.net for item in items if item.role == "label" and item.payload[0] == "pin"}
     solution = compact.compact(graph, site, pin_first, pin_pitch, pin_nets)
-    drawing = draw(rec, items, hints, solution, target_template, rules, vmap)
+    drawing = draw(items, hints, solution, target_template, rules)
     properties = [("FIXED_BBOX", f"0 0 {solution.width} {target_template.units('row.height')}"),
                   ("LEFclass", cell.property("LEFclass") or "CORE"),
                   ("LEFsite", target_template["site.name"]),
@@ -268,7 +268,7 @@ def retarget(source_mag, target_cell, source_template, target_template, source_n
     return out, record, rec, folds
 
 
-def draw(rec, items, hints, solution, target_template, rules, vmap):
+def draw(items, hints, solution, target_template, rules):
     t = target_template
     width = solution.width
     height = t.units("row.height")
@@ -280,13 +280,10 @@ def draw(rec, items, hints, solution, target_template, rules, vmap):
     for item in items:
         x1, x2 = x[item.left], x[item.right]
         if item.role == "label":
-            kind, label = item.payload
+            _, label = item.payload
             drawing.labels.append((label.layer, Rect(x1, item.y1, x2, item.y2), label.text, label.style,
                                    label.port, label.port_words))
         elif item.role == "column":
-            body = DIFF_CONTACTS[item.layer]
-            span = [i for i in items if i.layer == body and i.x1 <= item.x1 and item.x2 <= i.x2
-                    and i.net == item.net and i.y1 < item.y2 and item.y1 < i.y2]
             contacts = emit.column_contacts(x1, x2, item.y1, item.y2, contact, pitch)
             if not contacts:
                 raise RetargetError(f"a contact column of {item.net} has no room for a contact")

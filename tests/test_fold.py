@@ -69,7 +69,7 @@ def test_budget_one_step_over_inside_a_chain_takes_three():
 
 
 def test_widths_spread_smaller_first():
-    # 2.00 um in three fingers under a budget below 2.00 um, as in the plan
+    # 2.00 um in three fingers under a budget below 2.00 um (architecture plan, section Retargeter)
     budget = units(1.87)
     assert fold("MP", 400, budget, P_LEAST, Need.ODD).widths == (133, 133, 134)
     assert [w * 0.005 for w in (133, 133, 134)] == pytest.approx([0.665, 0.665, 0.670])

@@ -18,7 +18,6 @@ REPORT = ROOT / "doc" / "results" / "widths.md"
 PENDING = ROOT / "signoff" / "pending"
 BENCH = ROOT / "bench" / "retarget_times.py"
 # The pending row that stands for widths.md until the retargeter has run
-WAITING = "stiltra:study:widths"
 
 
 def kit_lef():
@@ -261,13 +260,6 @@ def test_report_without_its_table_fails(tmp_path):
 
 
 def test_committed_pending_rows_match_the_committed_widths():
-    """Enabled by removing the pending row stiltra:study:widths, which stands
-    until the retargeter has written doc/results/widths.md."""
-    keys = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if WAITING in keys:
-        assert not REPORT.exists(), f"{REPORT} is committed: remove the row {WAITING} from signoff/pending"
-        assert not any(key.startswith(widths.PENDING_KEY) for key in keys)
-        pytest.skip(f"doc/results/widths.md waits for the retargeter (signoff/pending {WAITING})")
     assert widths.pending_problems(widths.read_report(REPORT), widths.pending_rows(PENDING)) == []
 
 
