@@ -206,7 +206,8 @@ edge crosses it, so recognition first joins each layer's tiles again. It then
 holds the drawing to the conventions of the architecture plan, section
 Drawing conventions of the source cells. A shape that breaks one stops the
 run, and the message names the layer, the shape's corners in um and the
-convention. These are the conventions that the code checks.
+convention. A refusal of the cell's properties or labels names the property
+or label instead. These are the conventions that the code checks.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +235,9 @@ convention. These are the conventions that the code checks.
    * - chains
      - gates that overlap along a chain, or neighbours that do not share
        the diffusion between them
+   * - taps under their rails
+     - psubdiff or its contact above the middle of the gap, or nsubdiff or
+       its contact below it
    * - hints
      - a mask hint other than NSDM, PSDM, HVTP, NPC and STDCELL
    * - labels
@@ -260,7 +264,7 @@ of two fingers, as in its schematic.
 
 The devices are then matched to the sc8 schematic with networkx's graph
 matcher. Both sides become a graph of devices and nets. A device node carries
-its model and width, a net node its port name or none, and each edge whether
+its model, width and length, a net node its port name or none, and each edge whether
 the net is the device's gate, one of its diffusions or both. When the graphs
 match, every drawn device takes the name of its schematic instance. When they
 do not, the run stops and names the first drawn device that has no
@@ -329,10 +333,12 @@ Some shapes are placed with more care than the map alone gives them.
 * A pin label moves with its centre and then snaps to the nearest track of
   the pin grid where its net's li1 holds the label whole. A pin with no such
   track stops the run.
-* Each edge of an implant hint keeps its distance to the nearest edge of its
-  own implant band in the template, or to the nearest rail, and that is how
-  the tap's swapped hints land on the sc16 bands (design review R13).
-  Full-width hints stay full width.
+* Each edge of an implant hint keeps its distance to the nearest edge of the
+  template's implant bands, its own layer's first, then NSDM's and PSDM's,
+  or to the nearest rail. A tap's swapped PSDM thus ends 0.04 um under the
+  N band's NSDM edge in both templates, and its NSDM starts 0.04 um over the
+  P band's PSDM edge, so the tap's hints land on the sc16 bands (design
+  review R13). Full-width hints stay full width.
 * Magic draws nitride around each poly contact. A gate contact row moves
   with its band and no longer lies inside the template's NPC band, and the
   nitride around it would stop a few nm short of the band, or of a
