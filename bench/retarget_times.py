@@ -1,7 +1,6 @@
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -103,52 +102,16 @@ def timed(command, folder, log):
     return round(seconds, 2)
 
 
-def make_database(folder, targets):
-    run = subprocess.run(["make", "-p", "-n", "-j1", *targets], cwd=folder, env=environment(),
-                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if run.returncode:
-        raise BenchError(f"make -p -n {' '.join(targets)} failed:\n{run.stderr[-2000:]}")
-    return run.stdout
-
-
-def prerequisites(database):
-    """{file: [prerequisites]} from the files section of make's database."""
-    found = {}
-    inside = False
-    for line in database.splitlines():
-        if line == "# Files":
-            inside = True
-        elif line.startswith("# files hash-table stats"):
-            inside = False
-        elif inside and line and line[0] not in "#\t ":
-            match = re.match(r"(.+?)\s*&?::?(?!=)(.*)$", line)
-            if match:
-                for target in match[1].split():
-                    found.setdefault(target, []).extend(word for word in match[2].split() if word != "|")
-    return found
-
-
-def inputs(folder, targets):
-    """Every file inside the checkout that the targets depend on, through any
-    number of rules, the targets included."""
-    graph = prerequisites(make_database(folder, targets))
-    missing = [target for target in targets if target not in graph]
-    if missing:
-        raise BenchError(f"make's database has no rule for {', '.join(missing)}")
-    found = set()
-    todo = list(targets)
-    while todo:
-        name = todo.pop()
-        if name in found:
+def built(folder, leave_out):
+    """Every file under build/, less the folders given: what make has built
+    so far, for a copy in which make sees the checkout's state."""
+    skipped = [(folder / name).resolve() for name in leave_out]
+    found = []
+    for path in sorted((folder / "build").rglob("*")):
+        if path.is_dir() or any(path.resolve().is_relative_to(skip) for skip in skipped):
             continue
-        found.add(name)
-        todo += graph.get(name, [])
-    inside = []
-    for name in sorted(found):
-        path = folder / name
-        if not Path(name).is_absolute() and not name.startswith(".venv/") and path.is_file():
-            inside.append(name)
-    return inside
+        found.append(str(path.relative_to(folder)))
+    return found
 
 
 def tracked(folder):
@@ -207,7 +170,8 @@ def main(argv=None):
                 raise BenchError(f"make {target} wrote no {target}")
             print(f"retarget-times: {cell} {seconds[cell]:.2f} s", flush=True)
 
-        copied = inputs(folder, targets)
+        # The sign-off's own runs are large, and the copies must not copy themselves
+        copied = built(folder, [copies, "build/signoff"])
         timed_faults = []
         for name, patch, build in planted:
             copy = copies / name

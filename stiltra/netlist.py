@@ -46,15 +46,30 @@ def _units(text, where, grid):
     return round(steps)
 
 
-def parse(text, cell, path="<text>", grid=0.005):
-    """The MOS instances of one .subckt, with widths and lengths in grid units."""
+def _joined(text):
+    """Lines with their continuation lines joined on."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    ports = None
+    return lines
+
+
+def ports(text, cell, path="<text>"):
+    """The port order of CELL's .subckt line."""
+    for line in _joined(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise NetlistError(f"{path}: no .subckt {cell}")
+
+
+def parse(text, cell, path="<text>", grid=0.005):
+    """The MOS instances of one .subckt, with widths and lengths in grid units."""
+    lines = _joined(text)
+    header = None
     instances = []
     for number, line in enumerate(lines, start=1):
         words = line.split()
@@ -63,11 +78,11 @@ def parse(text, cell, path="<text>", grid=0.005):
         where = f"{path}: {cell}"
         head = words[0].lower()
         if head == ".subckt" and len(words) >= 2 and words[1] == cell:
-            if ports is not None:
+            if header is not None:
                 raise NetlistError(f"{path}: {cell} has two .subckt lines")
-            ports = tuple(words[2:])
+            header = tuple(word for word in words[2:] if "=" not in word)
             continue
-        if ports is None:
+        if header is None:
             continue
         if head == ".ends":
             break
@@ -91,9 +106,9 @@ def parse(text, cell, path="<text>", grid=0.005):
             continue
         else:
             raise NetlistError(f"{where}: {words[0]} is not a MOS instance")
-    if ports is None:
+    if header is None:
         raise NetlistError(f"{path}: no .subckt {cell}")
-    return Subckt(cell, ports, tuple(instances))
+    return Subckt(cell, header, tuple(instances))
 
 
 def read(path, cell, grid=0.005):

@@ -2,6 +2,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from .netlist import NetlistError, ports
+
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])(?![0-9A-Za-z_])|([!&|^()*+']))")
 CONSTANTS = {"0": "1'b0", "1": "1'b1"}
@@ -13,17 +15,10 @@ class ModelError(ValueError):
 
 def subckt_ports(netlist, cell):
     """Port order of CELL's .subckt line, continuation lines included."""
-    lines = Path(netlist).read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise ModelError(f"{netlist}: no .subckt {cell}")
+    try:
+        return ports(Path(netlist).read_text(), cell, str(netlist))
+    except NetlistError as error:
+        raise ModelError(str(error)) from None
 
 
 def _tokens(function):

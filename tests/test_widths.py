@@ -301,7 +301,8 @@ def test_benchmark_times_cells_and_faults(tmp_path):
     assert "planted" in (copy / "build" / "mag" / "sc16" / "stiltra_sc16__inv_4.mag").read_text()
     assert "planted" not in (folder / "build" / "mag" / "sc16" / "stiltra_sc16__inv_4.mag").read_text()
     assert "planted" not in (folder / "tool.sh").read_text()
-    assert not (copy / "build" / "source.count").exists()
+    # The fault's build in the copy ran no step but the one that the patch touched
+    assert (copy / "build" / "source.count").read_text() == (folder / "build" / "source.count").read_text()
     assert (copy / ".venv").is_symlink() and (copy / ".venv").resolve() == (folder / ".venv").resolve()
     assert (copy / "build" / "source" / "stiltra_sc16__inv_4.txt").stat().st_mtime_ns == \
         (folder / "build" / "source" / "stiltra_sc16__inv_4.txt").stat().st_mtime_ns
