@@ -46,7 +46,9 @@ LEF := $(call views_of,lef,lef)
 VERILOG := $(call views_of,verilog,v)
 
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
-STILTRA := $(wildcard stiltra/*.py)
+# Every module of the package, subpackages included, so that a fault patch
+# to any of them remakes the cell it targets (design review R20)
+STILTRA := $(sort $(shell find stiltra -name '*.py'))
 
 # Python packages live in a virtual environment of the checkout
 PYTHON := .venv/bin/python

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Python puts bench/ on the path for this script, so the package is found from the checkout.
 sys.path.insert(0, str(ROOT))
 
-from stiltra import library, widths  # noqa: E402
+from stiltra import library
+from stiltra.retarget import widths  # noqa: E402
 
 GENERATOR = "bench/retarget_times.py (make retarget-times)"
 # A make started from a make recipe would join the outer make's job server

@@ -2,11 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import block, library, template, verilog
+from . import library, template
+from .blocks import block
+from .views import verilog
 
 
 def platform_path(path):
-    from .platform import shown
+    from .views.platform import shown
     return shown(path)
 
 
@@ -77,11 +79,11 @@ def main(argv=None):
             print(cell, entry["source"])
 
     if args.command == "retarget":
-        from . import retarget
-        return retarget.main(args)
+        from .retarget import pipeline
+        return pipeline.main(args)
 
     if args.command == "widths":
-        from . import widths
+        from .retarget import widths
         try:
             found = widths.read(args.config, args.template, args.retarget, args.kit_lef)
             times = widths.read_times(args.times, found.cells) if args.times else None
@@ -98,7 +100,7 @@ def main(argv=None):
             print(f"over its bound, for signoff/pending: {widths.pending_row(cell, over, bound)}")
 
     if args.command == "pin-access":
-        from . import pinaccess
+        from .blocks import pinaccess
         try:
             rules = pinaccess.read_rules(args.techlef, args.tracks)
             counts = pinaccess.count(args.lef, rules)
@@ -135,7 +137,7 @@ def main(argv=None):
             out.write_text(text)
 
     if args.command == "block-figures":
-        from . import routed
+        from .blocks import routed
         try:
             routed.write(args.def_path, args.lef, args.log, args.out, f"{args.def_path} and {args.log}")
         except routed.FiguresError as error:
@@ -154,7 +156,7 @@ def main(argv=None):
     if args.command in ("site-lef", "tracks"):
         # Imported here, so that the other commands don't read platform.py and
         # their make rules need not list it.
-        from . import platform
+        from .views import platform
         try:
             loaded = template.load(args.toml)
             if args.command == "site-lef":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from stiltra import block
+from stiltra.blocks import block
 from stiltra.library import cells
 from toml_copy import edited
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from stiltra.bound import BoundError, Dimensions, band_bound, cell_bound
-from stiltra.fold import Chain, Device, Finger, FoldedChain, fold_chain
+from stiltra.retarget.bound import BoundError, Dimensions, band_bound, cell_bound
+from stiltra.retarget.fold import Chain, Device, Finger, FoldedChain, fold_chain
 from stiltra.template import load
 
 ROOT = Path(__file__).resolve().parent.parent

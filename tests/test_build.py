@@ -69,3 +69,13 @@ def test_filler_is_drawn_by_all():
     assert "OUT=build/mag/sc8/stiltra_sc8__fill_1.mag" in run.stdout
     assert "build/lef/sc8/stiltra_sc8__fill_1.lef" not in run.stdout
     assert "build/schematic/sc8/stiltra_sc8__fill_1.spice" not in run.stdout
+
+
+def test_package_prerequisites_reach_every_subpackage():
+    # A module missing here would leave a fault's cell up to date (design review R20)
+    run = make("--eval", "show-package: ; @echo $(STILTRA)", "show-package")
+    assert run.returncode == 0, run.stderr
+    listed = set(run.stdout.split())
+    modules = {str(path.relative_to(ROOT)) for path in (ROOT / "stiltra").rglob("*.py")}
+    assert "stiltra/retarget/emit.py" in listed
+    assert listed == modules

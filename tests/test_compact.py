@@ -2,9 +2,10 @@ import math
 
 import pytest
 
-from stiltra import compact, constraints, magfile, netlist, recognise, retarget
-from stiltra.compact import CompactError
-from stiltra.constraints import ConstraintError, Graph
+from stiltra import netlist
+from stiltra.retarget import compact, constraints, magfile, pipeline, recognise
+from stiltra.retarget.compact import CompactError
+from stiltra.retarget.constraints import ConstraintError, Graph
 
 from built_cells import SC8, SC16, SC16_CELLS, sources
 
@@ -19,9 +20,9 @@ def graph_of(cell):
     if source_netlist:
         recognise.match(rec, netlist.read(source_netlist, mag.stem), SC8.grid)
     target = netlist.read(target_netlist, cell)
-    folds, _, _, ratios = retarget._fold_devices(rec, target, SC16)
+    folds, _, _, ratios = pipeline._fold_devices(rec, target, SC16)
     vmap = constraints.VerticalMap(SC8, SC16, ratios["n"], ratios["p"])
-    items, _ = retarget.place(rec, vmap, retarget._hint_map(SC8, SC16), folds, SC16)
+    items, _ = pipeline.place(rec, vmap, pipeline._hint_map(SC8, SC16), folds, SC16)
     return constraints.build(items, rec.width, constraints.Rules(SC16))
 
 

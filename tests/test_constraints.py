@@ -3,8 +3,8 @@ from fractions import Fraction
 
 import pytest
 
-from stiltra import constraints
-from stiltra.constraints import ConstraintError, Graph, Item, Rules, VerticalMap
+from stiltra.retarget import constraints
+from stiltra.retarget.constraints import ConstraintError, Graph, Item, Rules, VerticalMap
 from stiltra.template import Rule
 
 from built_cells import SC8, SC16

@@ -28,9 +28,9 @@ def test_patch_applies_to_the_current_code(patch, tmp_path):
 
 def test_a_stale_patch_fails_to_apply(tmp_path):
     stale = tmp_path / "stale.patch"
-    stale.write_text("--- a/stiltra/emit.py\n+++ b/stiltra/emit.py\n@@ -1,1 +1,1 @@\n-no such line\n+other\n")
-    (tmp_path / "stiltra").mkdir()
-    shutil.copy(ROOT / "stiltra" / "emit.py", tmp_path / "stiltra" / "emit.py")
+    stale.write_text("--- a/stiltra/retarget/emit.py\n+++ b/stiltra/retarget/emit.py\n@@ -1,1 +1,1 @@\n-no such line\n+other\n")
+    (tmp_path / "stiltra" / "retarget").mkdir(parents=True)
+    shutil.copy(ROOT / "stiltra" / "retarget" / "emit.py", tmp_path / "stiltra" / "retarget" / "emit.py")
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(stale)], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode != 0

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from stiltra.fold import (Break, Chain, Device, Finger, FoldError, FoldedChain, Need,
+from stiltra.retarget.fold import (Break, Chain, Device, Finger, FoldError, FoldedChain, Need,
                           fold, fold_chain)
 from stiltra.template import load
 

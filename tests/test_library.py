@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from stiltra.library import LibraryError, cells
-from stiltra.verilog import ModelError, load_functions
+from stiltra.views.verilog import ModelError, load_functions
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "library"

@@ -1,7 +1,7 @@
 import pytest
 
-from stiltra import magfile
-from stiltra.magfile import Label, MagError, Rect
+from stiltra.retarget import magfile
+from stiltra.retarget.magfile import Label, MagError, Rect
 
 from built_cells import CASES
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from stiltra import library, pinaccess
+from stiltra import library
+from stiltra.blocks import pinaccess
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pinaccess"

@@ -1,7 +1,8 @@
 import pytest
 
-from stiltra import magfile, netlist, recognise
-from stiltra.recognise import RecogniseError
+from stiltra import netlist
+from stiltra.retarget import magfile, recognise
+from stiltra.retarget.recognise import RecogniseError
 
 from built_cells import CASES, SC8, built
 

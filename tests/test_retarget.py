@@ -4,8 +4,8 @@ import sys
 
 import pytest
 
-from stiltra import geometry, magfile, retarget
-from stiltra.retarget import RetargetError
+from stiltra.retarget import geometry, magfile, pipeline
+from stiltra.retarget.pipeline import RetargetError
 
 from built_cells import CASES, ROOT, SC8, SC16, SC16_CELLS, sources
 
@@ -15,7 +15,7 @@ IMPLANT_ENCLOSURE = round(SC16.rules["implant_enclosure_of_diff"].value / SC16.g
 def run(cell):
     """One sc16 cell retargeted in this process: the written .mag read back, and the record."""
     mag, source_netlist, target_netlist = sources(cell)
-    out, record, _, _ = retarget.retarget(mag, cell, SC8, SC16, source_netlist, target_netlist)
+    out, record, _, _ = pipeline.retarget(mag, cell, SC8, SC16, source_netlist, target_netlist)
     return magfile.parse(magfile.write(out)), record
 
 
@@ -123,7 +123,7 @@ def test_record_sites_against_the_bound(cells, cell):
 # sources with and without a schematic
 
 def test_filler_without_schematic_retargets():
-    out, record, _, _ = retarget.retarget(CASES / "fill.mag", "fill_sc16", SC8, SC16, None,
+    out, record, _, _ = pipeline.retarget(CASES / "fill.mag", "fill_sc16", SC8, SC16, None,
                                           CASES / "fill_sc16.spice")
     assert (record["sites"], record["folds"]) == (1, [])
     assert out.property("FIXED_BBOX") == f"0 0 {SC16.units('site.width')} {SC16.units('row.height')}"
@@ -131,17 +131,17 @@ def test_filler_without_schematic_retargets():
 
 def test_source_with_devices_needs_its_schematic():
     with pytest.raises(RetargetError, match="has 2 devices, so it needs its schematic netlist"):
-        retarget.retarget(CASES / "inv.mag", "inv_sc16", SC8, SC16, None, CASES / "inv_sc16.spice")
+        pipeline.retarget(CASES / "inv.mag", "inv_sc16", SC8, SC16, None, CASES / "inv_sc16.spice")
 
 
 def test_target_schematic_without_a_source_instance_names_it():
     with pytest.raises(RetargetError, match="the schematic has no instance XMP1"):
-        retarget.retarget(CASES / "inv.mag", "inv_sc16", SC8, SC16, CASES / "inv.spice",
+        pipeline.retarget(CASES / "inv.mag", "inv_sc16", SC8, SC16, CASES / "inv.spice",
                           CASES / "inv_sc16_no_xmp1.spice")
 
 
 def test_case_inverter_doubles():
-    out, record, _, _ = retarget.retarget(CASES / "inv.mag", "inv_sc16", SC8, SC16, CASES / "inv.spice",
+    out, record, _, _ = pipeline.retarget(CASES / "inv.mag", "inv_sc16", SC8, SC16, CASES / "inv.spice",
                                           CASES / "inv_sc16.spice")
     assert fingers(out, "scpmoshvt") == [(30, 400)]
     assert fingers(out, "scnmos") == [(30, 260)]

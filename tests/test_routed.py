@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from stiltra import routed
+from stiltra.blocks import routed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "routed"

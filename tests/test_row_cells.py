@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from stiltra import library, pinaccess
+from stiltra import library
+from stiltra.blocks import pinaccess
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW_CELLS = ["stiltra_sc8__inv_1", "stiltra_sc8__inv_2", "stiltra_sc8__buf_1",

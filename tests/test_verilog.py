@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from stiltra.verilog import SUPPLIES, ModelError, load_functions, model, subckt_ports, to_verilog
+from stiltra.views.verilog import SUPPLIES, ModelError, load_functions, model, subckt_ports, to_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"

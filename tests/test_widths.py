@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from stiltra import widths
+from stiltra.retarget import widths
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "widths"

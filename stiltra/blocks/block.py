@@ -2,7 +2,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import lef, library
+from .. import library
+from ..views import lef
 
 WIDTH = 8
 KIT = "sky130_fd_sc_hd"

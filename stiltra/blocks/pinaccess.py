@@ -2,10 +2,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import lef
-from .lef import NM_PER_UM, to_nm
-from .platform import platform_tracks
-from .template import TemplateError
+from ..template import TemplateError
+from ..views import lef
+from ..views.lef import NM_PER_UM, to_nm
+from ..views.platform import platform_tracks
 
 SIGNAL_USES = ("SIGNAL", "CLOCK")
 NUMBERS = {1: "one", 2: "two", 3: "three", 4: "four"}

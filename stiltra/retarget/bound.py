@@ -1,7 +1,7 @@
 from collections import Counter
 from dataclasses import dataclass
 
-from stiltra.fold import FoldedChain
+from .fold import FoldedChain
 
 BANDS = ("n", "p")
 

@@ -2,7 +2,8 @@ import json
 from fractions import Fraction
 from pathlib import Path
 
-from . import bound, compact, constraints, emit, fold, geometry, magfile, netlist, recognise
+from .. import netlist
+from . import bound, compact, constraints, emit, fold, geometry, magfile, recognise
 from .constraints import Item, VerticalMap
 from .magfile import Rect
 from .recognise import CONTACTS, GATES
@@ -352,7 +353,8 @@ def _npc_band(drawing, rules, template):
 def main(args):
     """The retarget command: one source cell to its target, its record and Magic's DRC count."""
     import sys
-    from . import magic, template
+    from .. import template
+    from . import magic
     from .fold import FoldError
     from .bound import BoundError
     source = Path(args.source)

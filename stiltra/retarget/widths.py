@@ -5,9 +5,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import lef, library
-from . import template as templates
-from .lef import NM_PER_UM
+from .. import library
+from .. import template as templates
+from ..views import lef
+from ..views.lef import NM_PER_UM
 
 GENERATOR = "stiltra retarget"
 TIMES = "times.json"

@@ -2,7 +2,7 @@ import os
 import re
 from pathlib import Path
 
-from .template import TemplateError
+from ..template import TemplateError
 
 ROUTING_LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
 MAKE_TRACKS = re.compile(

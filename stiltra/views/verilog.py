@@ -2,7 +2,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .netlist import NetlistError, ports
+from ..netlist import NetlistError, ports
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])(?![0-9A-Za-z_])|([!&|^()*+']))")
