@@ -50,9 +50,11 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
 # to any of them remakes the cell it targets (design review R20)
 STILTRA := $(sort $(shell find stiltra -name '*.py'))
 
-# Python packages live in a virtual environment of the checkout
+# Python packages live in a virtual environment of the checkout. The copy of
+# requirements.txt inside it marks the install, because .venv/bin/python is a
+# link whose time is the system Python's.
 PYTHON := .venv/bin/python
-PACKAGES := numpy networkx ortools pytest klayout
+VENV := .venv/requirements.txt
 
 .PHONY: all cells views venv test pytest signoff clean block-sc8
 .DELETE_ON_ERROR:
@@ -68,14 +70,15 @@ all: cells $(SOURCE_MAG) $(LEF) $(VERILOG) $(SC16_PLATFORM) block-sc8
 
 cells: $(MAG) $(SCHEMATIC)
 
-venv: $(PYTHON)
+venv: $(VENV)
 
-$(PYTHON):
+$(VENV): requirements.txt
 	python3 -m venv .venv
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PACKAGES)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	cp requirements.txt $@
 
 # Template numbers for the drawing scripts
-build/template/%.tcl: templates/%.toml rules/sky130.toml $(STILTRA) | $(PYTHON)
+build/template/%.tcl: templates/%.toml rules/sky130.toml $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra template-tcl $< -o $@
 
 # Draw. The stem is TEMPLATE/CELL, and $(*D) is the template.
@@ -97,7 +100,7 @@ RETARGETED := $(CELLS_sc16:%=build/mag/sc16/%.mag)
 
 $(RETARGETED): build/mag/sc16/%.mag: build/mag/sc8/$$(SOURCE_OF_$$*).mag $$(call source_netlist,$$*) \
 		build/schematic/sc16/%.spice templates/sc8.toml templates/sc16.toml rules/sky130.toml $(STILTRA) \
-		$(MAGICRC) | $(PYTHON)
+		$(MAGICRC) | $(VENV)
 	@mkdir -p $(HOME)
 	$(PYTHON) -m stiltra retarget $< --template templates/sc16.toml --out build/mag/sc16/ --json build/retarget/ \
 		$(addprefix --source-schematic ,$(call source_netlist,$*)) --target-schematic build/schematic/sc16/$*.spice
@@ -117,24 +120,29 @@ build/lef/%.lef: build/mag/%.mag cells/magic_lef.tcl $(MAGICRC)
 	rm -f $@.raw
 
 # Functional model
-build/verilog/%.v: cells/$$(*D)/functions.toml signoff/$$(*D).toml build/schematic/%.spice $(STILTRA) | $(PYTHON)
+build/verilog/%.v: cells/$$(*D)/functions.toml signoff/$$(*D).toml build/schematic/%.spice $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra verilog $(*F) --functions cells/$(*D)/functions.toml --library signoff/$(*D).toml \
 		--netlist build/schematic/$*.spice -o $@
 
 # Site and tracks. The tracks take every layer's pitch from the sky130hd platform.
-build/lef/sc16/stiltra16_site.lef: templates/sc16.toml rules/sky130.toml $(STILTRA) | $(PYTHON)
+build/lef/sc16/stiltra16_site.lef: templates/sc16.toml rules/sky130.toml $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra site-lef $< -o $@
 
-build/flow/sc16/tracks.tcl: templates/sc16.toml rules/sky130.toml $(HD_TRACKS) $(STILTRA) | $(PYTHON)
+build/flow/sc16/tracks.tcl: templates/sc16.toml rules/sky130.toml $(HD_TRACKS) $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra tracks $< --platform-tracks $(HD_TRACKS) -o $@
 
 # The routed sc8 block: the netlist and the flow's cell file from the cell
 # list, then OpenROAD from netlist to routed DEF and ODB, Magic for the GDS,
 # and the figures of doc/results/blocks.md.
 BLOCK_sc8 := build/blocks/sc8
+
+# OpenROAD's threads: the job count of make -jN, at most the core count
+CORES := $(shell nproc)
+JOBS := $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
+THREADS := $(shell echo $$(( $(or $(JOBS),$(CORES)) < $(CORES) ? $(or $(JOBS),$(CORES)) : $(CORES) )))
 block-sc8: $(BLOCK_sc8)/final.gds $(BLOCK_sc8)/figures.json
 
-$(BLOCK_NETLIST_sc8) $(BLOCK_sc8)/cells.tcl &: signoff/sc8.toml $(CELLS_sc8:%=build/lef/sc8/%.lef) $(STILTRA) | $(PYTHON)
+$(BLOCK_NETLIST_sc8) $(BLOCK_sc8)/cells.tcl &: signoff/sc8.toml $(CELLS_sc8:%=build/lef/sc8/%.lef) $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra block signoff/sc8.toml -o $(BLOCK_NETLIST_sc8) --flow-tcl $(BLOCK_sc8)/cells.tcl
 
 $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb $(BLOCK_sc8)/flow.log &: flow/sc8/block.tcl $(BLOCK_NETLIST_sc8) \
@@ -142,7 +150,7 @@ $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb $(BLOCK_sc8)/flow.log &: flow/sc8/
 	@mkdir -p $(BLOCK_sc8)
 	rm -f $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb
 	TECH_LEF=$(HD_TECH_LEF) KIT_LEF=$(HD_CELL_LEF) TRACKS=$(HD_TRACKS) PDN=$(HD_PDN) \
-	BLOCK_CELLS=$(BLOCK_sc8)/cells.tcl BLOCK_NETLIST=$(BLOCK_NETLIST_sc8) OUT=$(BLOCK_sc8) \
+	BLOCK_CELLS=$(BLOCK_sc8)/cells.tcl BLOCK_NETLIST=$(BLOCK_NETLIST_sc8) OUT=$(BLOCK_sc8) THREADS=$(THREADS) \
 		openroad -exit -no_init flow/sc8/block.tcl > $(BLOCK_sc8)/flow.log 2>&1 \
 		|| { tail -20 $(BLOCK_sc8)/flow.log; rm -f $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb; exit 1; }
 	@test -s $(BLOCK_sc8)/final.def && test -s $(BLOCK_sc8)/final.odb \
@@ -157,7 +165,7 @@ $(BLOCK_sc8)/final.gds: flow/sc8/block_gds.tcl $(BLOCK_sc8)/final.def $(BLOCK_sc
 	@test -s $@ || { echo "block-sc8: Magic wrote no $@; see $(BLOCK_sc8)/gds.log"; exit 1; }
 
 $(BLOCK_sc8)/figures.json: $(BLOCK_sc8)/final.def $(BLOCK_sc8)/flow.log $(HD_TECH_LEF) $(HD_CELL_LEF) \
-		$(CELLS_sc8:%=build/lef/sc8/%.lef) $(STILTRA) | $(PYTHON)
+		$(CELLS_sc8:%=build/lef/sc8/%.lef) $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra block-figures --def $(BLOCK_sc8)/final.def --log $(BLOCK_sc8)/flow.log \
 		--lef $(HD_TECH_LEF) $(HD_CELL_LEF) $(CELLS_sc8:%=build/lef/sc8/%.lef) -o $@
 
@@ -192,7 +200,7 @@ RAIL_PDN := $(HD_PDN)
 rail-study: doc/results/rail.md
 
 doc/results/rail.md: bench/rail.py bench/rail.toml bench/rail_stage.sp templates/sc16.toml rules/sky130.toml $(STILTRA) \
-		$(RAIL_MODELS) $(RAIL_RESISTORS) $(RAIL_TECHLEF) $(RAIL_PDN) | $(PYTHON)
+		$(RAIL_MODELS) $(RAIL_RESISTORS) $(RAIL_TECHLEF) $(RAIL_PDN) | $(VENV)
 	$(PYTHON) bench/rail.py --study bench/rail.toml --template templates/sc16.toml --rules rules/sky130.toml \
 		--models $(RAIL_MODELS) --resistors $(RAIL_RESISTORS) --techlef $(RAIL_TECHLEF) --pdn $(RAIL_PDN) \
 		--out build/rail --report $@
@@ -206,7 +214,7 @@ pin-access: doc/results/pin_access.md
 doc/results/pin_access.md: $(COMMITTED_LEF) $(HD_TECH_LEF) $(HD_TRACKS) $(STILTRA)
 	python3 -m stiltra pin-access $(COMMITTED_LEF) --techlef $(HD_TECH_LEF) --tracks $(HD_TRACKS) --report $@
 
-pytest: | $(PYTHON)
+pytest: | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

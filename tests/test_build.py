@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -79,3 +80,13 @@ def test_package_prerequisites_reach_every_subpackage():
     modules = {str(path.relative_to(ROOT)) for path in (ROOT / "stiltra").rglob("*.py")}
     assert "stiltra/retarget/emit.py" in listed
     assert listed == modules
+
+
+def test_block_threads_follow_the_job_count_up_to_the_cores():
+    cores = len(os.sched_getaffinity(0))
+    shown = {}
+    for jobs in ("-j1", f"-j{cores + 1}", "-j"):
+        run = make(jobs, "--eval", "show-threads: ; @echo $(THREADS)", "show-threads")
+        assert run.returncode == 0, run.stderr
+        shown[jobs] = int(run.stdout)
+    assert shown == {"-j1": 1, f"-j{cores + 1}": cores, "-j": cores}

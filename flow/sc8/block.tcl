@@ -7,9 +7,8 @@
 set utilisation 50
 set aspect_ratio 0.6
 set core_space 4
-set thread_count 3
 
-foreach name {TECH_LEF KIT_LEF BLOCK_CELLS BLOCK_NETLIST TRACKS PDN OUT} {
+foreach name {TECH_LEF KIT_LEF BLOCK_CELLS BLOCK_NETLIST TRACKS PDN OUT THREADS} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "block.tcl: $name is not set"
         exit 1
@@ -18,7 +17,7 @@ foreach name {TECH_LEF KIT_LEF BLOCK_CELLS BLOCK_NETLIST TRACKS PDN OUT} {
 source $::env(BLOCK_CELLS)
 set out $::env(OUT)
 file mkdir $out
-set_thread_count $thread_count
+set_thread_count $::env(THREADS)
 
 # Libraries and netlist
 read_lef $::env(TECH_LEF)
