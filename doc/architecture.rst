@@ -432,6 +432,36 @@ its record, build/retarget/CELL.json, which names its generator.
 Magic's script and output stay in build/retarget/CELL.drc/. A DRC error does
 not stop the step. The sign-off's drc check judges the cell.
 
+Magic's mask-hint message
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic 8.3.629 prints "Mask-hint property number of values is not divisible
+by four.  Truncated." whenever it reads one of our cells, sc8 and sc16 alike.
+The message is Magic's own misreading, and our hints come through whole. It
+comes once for each whole rectangle of a hint, so a line such as ``string
+MASKHINTS_HVTP 0 250 276 544`` gets one message, and Magic keeps the
+rectangle. A hint that really is cut short, such as ``0 250 276``, is
+dropped without any message. The sc8 files, which Magic writes itself with
+``save``, draw the message just as the emitter's sc16 files do. A ``make -j2
+all`` of 7751935 left 87 of these messages in ``build/lef/*/*.lef.log``, one
+for each of the 87 hint rectangles of the 16 cells that have a LEF.
+
+tests/test_mask_hints.py shows this. It loads three hand-written cells from
+tests/cases/maskhints/ in Magic, with a hint of four, eight and three values,
+prints what Magic holds with ``property`` and writes the GDS. The four-value
+hint draws one message, Magic holds it unchanged, and the GDS has hvtp
+(78/44) from (0, 1.25) to (1.38, 2.72) um, the hint exactly. The eight-value
+hint draws two messages and keeps both rectangles, and the three-value hint
+draws none and leaves no hvtp. The same test loads the 17 built layouts, the
+listed cells of both templates and the sc8 filler. Each of their 81 hints,
+91 rectangles in all, comes back from Magic whole, the messages number the
+rectangles, and the GDS layer of each hint covers it. No implant, threshold,
+nitride or areaid band is lost, so the message changes nothing in the GDS.
+
+The dbReadProperties that we could read in Magic's database/DBio.c is older
+than 8.3.629 and has no such message, so the test judges Magic by what it
+does and will fail when a later Magic reads hints differently.
+
 Limits of this release
 ~~~~~~~~~~~~~~~~~~~~~~
 
