@@ -1,20 +1,11 @@
 Architecture
 ============
 
-This page is our own account of how Stiltra is built, for a colleague who
-joins the project. The plan that we build on is the architecture plan, and
-its design review explains why several of the numbers below are what they
-are. This page describes the code as it stands, so where the two disagree,
-the page needs a fix.
-
-The design
-----------
-
 Stiltra is a standard-cell library for SKY130 whose heart is a set of full
 adders. We draw each cell by hand in Magic Tcl in the sc8 template, 2.72 um
 rows of eight 0.34 um tracks on the kit's unithd site, so an sc8 cell abuts
 sky130_fd_sc_hd cells and is an ordinary hd cell for every tool. A Python
-retargeter, the package ``stiltra``, then moves each drawn cell into the sc16
+retargeter, part of the package ``stiltra``, then moves each drawn cell into the sc16
 template, 5.44 um rows of sixteen tracks on our own stiltra16 site, at twice
 the drive.
 
@@ -30,6 +21,11 @@ Every cell, drawn or retargeted, has to be clean in DRC and LVS, work after
 extraction from -40 to 125 C, abut its neighbours and route in a real block.
 The Cells page describes each drawn cell, and the Templates page gives every
 template number with its reason.
+
+This page describes the code as it stands. The plan that we build on is the
+architecture plan, and its design review explains why several of the numbers
+below are what they are. Where the code has not caught up with the plan,
+this page follows the code.
 
 The flow
 --------
@@ -92,10 +88,103 @@ Only small views are committed, copied from build/ by ``make views``.
      - signoff/NAME/
      - ``signoff run``
 
+Every rule that runs the package depends on every Python file under
+stiltra/, which the Makefile's STILTRA finds with a recursive ``find``. The
+retarget rule is the one that needs it. A planted fault patches one module,
+such as stiltra/retarget/emit.py, and its build remakes only its target cell
+(design review R16). With the flat package's ``$(wildcard stiltra/*.py)``,
+make would find that cell up to date once emit.py had moved to a subpackage,
+so the fault would never be built and the faults check would fail (design
+review R20). tests/test_build.py holds STILTRA to every module of the
+package.
+
 ``make retarget`` makes the sc16 layouts and only what they need. The
 extracted netlists feed our own benches. The rail study, the fatg_1 carry
 chain and the pin-access count run apart from ``make``, as the README says,
 and write their pages in doc/results/.
+
+The package
+-----------
+
+The Python package ``stiltra`` has a subpackage for each part of the flow.
+stiltra/retarget/ takes a drawn cell to its sc16 cell, stiltra/views/ writes
+and reads the views that a flow uses, and stiltra/blocks/ builds and measures
+the routed blocks. The modules that every part reads stay at the top. Each
+step that the package runs is a subcommand of ``python -m stiltra``. The
+retarget step needs OR-Tools, so it runs in the project's environment,
+.venv/bin/python. The four __init__.py files are empty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - module
+     - job
+   * - stiltra/__main__.py
+     - The command line: template-tcl, site-lef, tracks, verilog, cells,
+       retarget-sources, retarget, widths, block, block-figures and
+       pin-access. Each reports a refusal on stderr and exits 1.
+   * - stiltra/template.py
+     - Load a template and rules/sky130.toml, refuse a missing key, a value
+       off the grid or numbers that break a rule against each other, write
+       the template as Tcl variables for the drawing scripts, and give the
+       retarget table.
+   * - stiltra/library.py
+     - Read a template's cell list from its sign-off configuration, and
+       refuse a name of another template or a name listed twice.
+   * - stiltra/netlist.py
+     - Read a schematic netlist's .subckt: its port order, and its MOS
+       instances with widths and lengths on the grid. The retargeter and
+       the Verilog writer share it.
+   * - stiltra/retarget/magfile.py
+     - Read and write Magic .mag files, with their layers, rectangles,
+       labels, ports and properties.
+   * - stiltra/retarget/geometry.py
+     - Regions of rectangles and union-find, used throughout the
+       retargeter.
+   * - stiltra/retarget/recognise.py
+     - Check the drawing conventions, find nets, fingers, chains and
+       devices, and match the devices to the sc8 schematic.
+   * - stiltra/retarget/fold.py
+     - Finger counts and widths for each device, chain by chain.
+   * - stiltra/retarget/bound.py
+     - The folded-device lower bound on the width in sites.
+   * - stiltra/retarget/constraints.py
+     - The band map in y, the rule values in grid units, and the graph of
+       constraints in x.
+   * - stiltra/retarget/compact.py
+     - Solve the graph in x with OR-Tools CP-SAT.
+   * - stiltra/retarget/emit.py
+     - Turn the solved shapes into disjoint Magic tiles and a .mag cell.
+   * - stiltra/retarget/pipeline.py
+     - The retarget step: recognise, fold, place, compact, draw, write the
+       .mag, run Magic's DRC and write the record.
+   * - stiltra/retarget/magic.py
+     - Magic in batch, for the DRC count.
+   * - stiltra/retarget/widths.py
+     - Read the retargeter's records and the kit's LEF, write
+       doc/results/widths.md, and check signoff/pending against the cells
+       over their bound.
+   * - stiltra/views/verilog.py
+     - The functional Verilog model of a cell, from its output functions in
+       cells/TEMPLATE/functions.toml and the ports of its schematic.
+   * - stiltra/views/lef.py
+     - Read a cell LEF into macros with their size, pins and obstructions,
+       in whole nanometres.
+   * - stiltra/views/platform.py
+     - Write the sc16 site LEF and the OpenROAD tracks of its rows, with the
+       pitches of the sky130hd platform's track file.
+   * - stiltra/blocks/block.py
+     - Give every listed row cell its place in the sc8 block, and write the
+       block's structural Verilog and the Tcl file of its module, tap, LEF
+       and layouts.
+   * - stiltra/blocks/routed.py
+     - The routed block's figures from its DEF, LEF and flow log: size, cell
+       counts, utilisation and the detailed router's violations.
+   * - stiltra/blocks/pinaccess.py
+     - Count the on-track via sites of every signal pin from the LEF views,
+       the tech LEF and the track file, and write
+       doc/results/pin_access.md.
 
 Templates
 ---------
@@ -161,42 +250,11 @@ Makefile runs::
         --target-schematic build/schematic/sc16/stiltra_sc16__inv_4.spice
 
 The retarget table gives the target's name. The retargeter works in whole
-units of the 0.005 um grid, so no coordinate is ever rounded. A run goes
-through the modules below, and any refusal stops it with one line that names
-the source and the reason.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 78
-
-   * - module
-     - job
-   * - magfile.py
-     - Read and write Magic .mag files, with their layers, rectangles,
-       labels, ports and properties.
-   * - recognise.py
-     - Check the drawing conventions, find nets, fingers, chains and
-       devices, and match the devices to the sc8 schematic.
-   * - netlist.py
-     - Read the MOS instances of a schematic's .subckt.
-   * - fold.py
-     - Finger counts and widths for each device, chain by chain.
-   * - bound.py
-     - The folded-device lower bound on the width in sites.
-   * - constraints.py
-     - The band map in y, the rule values in grid units, and the graph of
-       constraints in x.
-   * - compact.py
-     - Solve the graph in x with OR-Tools CP-SAT.
-   * - emit.py
-     - Turn the solved shapes into disjoint Magic tiles and a .mag cell.
-   * - geometry.py
-     - Regions of rectangles and union-find, used throughout.
-   * - retarget.py
-     - The step itself, which places the shapes, draws the cell and writes
-       the record.
-   * - magic.py
-     - Magic in batch, for the DRC count.
+units of the 0.005 um grid, so no coordinate is ever rounded. The module
+pipeline.py takes a run through the other modules of stiltra/retarget/, and
+any refusal stops it with one line that names the source and the reason.
+The names below are of that folder, so ``fold.fold_chain`` is fold_chain of
+stiltra/retarget/fold.py.
 
 Recognition
 ~~~~~~~~~~~
@@ -509,7 +567,9 @@ tests/faults/ with a [[fault]] entry each in signoff/sc16.toml. Each patch
 says in its first lines that it is a deliberate test bug, and each entry
 rebuilds only its target cell with ``make build/mag/sc16/CELL.mag`` and names
 that cell in its fails item, so that the fault builds do not remake the
-library (design review R16).
+library (design review R16). A patch names the module where it is now, so
+unstrapped_drain.patch changes stiltra/retarget/emit.py, and a module that
+moves takes its patches along in the same commit (design review R20).
 
 .. list-table::
    :header-rows: 1
@@ -542,8 +602,8 @@ are drawn in sc8. fa14 may use pfet_01v8 pass devices, which recognition
 already takes beside the hvt pull-ups, with hvtp.4 in the graph. The width
 bound does not count the hvtp rules yet.
 
-Characterisation comes next, in char/, on the netlists that ``signoff
-extract`` writes. It will write Liberty for each corner under build/lib/,
+Characterisation comes next, with its decks in char/ and its Python in
+stiltra/char/, on the netlists that ``signoff extract`` writes. It will write Liberty for each corner under build/lib/,
 and the Verilog models will then take their delays from it. The architecture
 plan, section Characterisation, gives the method and its budget.
 
