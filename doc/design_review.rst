@@ -1,11 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding came with a
-failing case. This page keeps the project's own record of those findings: the
-case, how much it matters, what we changed, and which test or run now covers
-it. A finding whose part is not built yet says so, and that part has its row
-in signoff/pending.
+Several parts of the design are the way they are because a reading of the
+plan found a case that failed on it. Inside a chain the retargeter folds a
+device into an odd number of fingers, so that both of its end nets stay
+where they were. The rails are 0.48 um wide, so that the met1 track beside
+each rail keeps its via pad. Every generator writes under build/, so that
+the rebuilt check compares two different files, and each planted fault
+rebuilds only the cell that it targets.
+
+Every finding came with its failing case. For each we give how much it
+matters, what we changed and the test or run that now covers it. Where the
+part is not built yet, the finding names the row of signoff/pending that
+waits for it.
 
 Findings of the first review
 ----------------------------
@@ -306,3 +313,81 @@ scale as the first review's.
        lvs:stiltra_sc16__inv_4. ``make retarget-times`` times that build,
        and doc/results/widths.md gives the time. The other two faults wait
        for the sc16 adders (signoff/pending).
+
+Findings of the review of the adders, fa14 and the package split
+----------------------------------------------------------------
+
+A reading of the plan as changed for the sc16 adders, fa14, the fatg rework
+and the package split found four more. As for R12 to R16, the severity
+column is ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - The plan suggested feeding fatg's carry mux, COUT = x ? CIN : D with
+       x = A ^ B, from a data node that changes after its select. From
+       A = 0, B = CIN = 1, A rises, x falls and the mux passes the old
+       D = 0 until the late D rises, so COUT glitches low. From 100 to 000
+       it glitches high. Every single data node fails in one direction.
+     - breaks a requirement
+     - Only a data input that is steady both ways removes the race, and
+       that is a static carry gate, no longer the transmission-gate adder.
+       fatg and fa14 keep their mux and shorten the race by sizing. The
+       hazard is a reported figure with a goal of 10% of VDD, and an adder
+       over it is a listed miss with its figure.
+     - Not covered yet: the hazard bench and the resized fatg_1 are not
+       built, and signoff/pending has no row for the bench yet. fa14 meets
+       the same race when it is drawn (stiltra:cell:stiltra_sc8__fa14_1).
+   * - R18
+     - The work on the sc16 adders writes fatg_2's schematic as today's
+       fatg_1 at twice the widths, while the fatg rework redesigns fatg_1. An added or
+       renamed device stops the retargeter ("the schematic has no
+       instance"), and a resize under the same names stops it ("the N
+       band's fingers grow by different ratios"). fatg_2, both
+       cut_xor_node entries and the sc16 sign-off then fail for whichever
+       lands second, and the fatg rework ran only the sc8 sign-off.
+     - breaks a requirement
+     - When fatg_2 exists, the fatg rework updates its sc16 schematic to
+       the new fatg_1 and runs ``signoff run signoff/sc16.toml`` too.
+     - Not covered yet: fatg_2 is not retargeted
+       (stiltra:cell:stiltra_sc16__fatg_2), and the cut_xor_node entries
+       wait for it (stiltra:fault:cut_xor_node).
+   * - R19
+     - The compressor's schematic instantiates two adder symbols, so xschem
+       writes ``x1 X1 X2 X3 VGND VNB VPB VPWR COUT S1
+       stiltra_sc8__fa28_1``, and the netlist reader stops with "x1 has 10
+       nodes and model, expected d g s b model". cmp42_2 and the sc16
+       block's compressor row could never be built.
+     - breaks a requirement
+     - The reader flattens subcircuit instances defined in the same
+       netlist and names each device by its path (x1.XMN1). Both
+       compressor schematics use the same instance names.
+     - Not covered yet: stiltra/netlist.py still stops at a subcircuit
+       call, and the flattening comes with the compressor
+       (stiltra:cell:stiltra_sc8__cmp42_1, then
+       stiltra:cell:stiltra_sc16__cmp42_2).
+   * - R20
+     - The retarget rule depended on ``$(wildcard stiltra/*.py)``. Once
+       emit.py moves to stiltra/retarget/, the unstrapped_drain patch names
+       a missing file, and with its path fixed make still finds
+       build/mag/sc16/stiltra_sc16__inv_4.mag up to date. The fault is
+       never built, and the faults check fails.
+     - breaks a requirement
+     - The rule depends on every Python file under stiltra/, which the
+       Makefile's STILTRA finds with a recursive ``find``, and a patch
+       moves with the file that it changes, in the same commit.
+     - tests/test_build.py:
+       test_package_prerequisites_reach_every_subpackage holds STILTRA to
+       every module under stiltra/. The unstrapped_drain entry of
+       signoff/sc16.toml now patches stiltra/retarget/emit.py, and its
+       build remakes stiltra_sc16__inv_4 because the rule depends on every
+       module. In the CI run of this landing (doc/results/ci.md names its
+       commit), the faults check of ``signoff run signoff/sc16.toml``
+       printed ``PASS  faults       1 of 1 items passed``.
