@@ -1,12 +1,12 @@
 Cells
 =====
 
-Each section below describes one drawn cell: its circuit, how it shares
-diffusion, where it uses pass transistors, how it is drawn and how wide it is
-beside the kit's nearest cell. All sc8 cells are drawn in Magic Tcl
-(cells/sc8/), one script a cell, with the procedures of cells/draw.tcl, and
-held by LVS to their xschem schematics (schematics/sc8/). Widths are in
-unithd sites of 0.46 um, and every sc8 cell is 2.72 um tall.
+We draw every sc8 cell by hand in Magic Tcl, one script a cell in
+cells/sc8/, with the procedures of cells/draw.tcl, and LVS holds each to its
+xschem schematic in schematics/sc8/. An sc8 cell is 2.72 um tall and a whole
+number of unithd sites of 0.46 um wide, so it abuts the kit's cells in
+sky130_fd_sc_hd rows. The retargeter makes the sc16 cells from these
+drawings, so they are not drawn and have no section here.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +53,10 @@ unithd sites of 0.46 um, and every sc8 cell is 2.72 um tall.
      - 1
      - sky130_fd_sc_hd__tapvpwrvgnd_1, 1
 
-The site counts are the cells' widths as `signoff run signoff/sc8.toml`
-measures them (its figures line gives each area). The kit's are the SIZE lines
-of its LEF. The sc8 filler, stiltra_sc8__fill_1, is drawn too but is not on
+The site counts are the cells' widths as ``signoff run signoff/sc8.toml``
+measures them in ``.ci/run`` (its figures line gives each area, and
+doc/results/ci.md names the commit). The kit's are the SIZE lines of its
+LEF. The sc8 filler, stiltra_sc8__fill_1, is drawn too but is not on
 the cell list, for the reason in its section below.
 
 The schematic holds a two-finger output as one device of the whole width,
