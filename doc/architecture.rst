@@ -5,9 +5,9 @@ Stiltra is a standard-cell library for SKY130 whose heart is a set of full
 adders. We draw each cell by hand in Magic Tcl in the sc8 template, 2.72 um
 rows of eight 0.34 um tracks on the kit's unithd site, so an sc8 cell abuts
 sky130_fd_sc_hd cells and is an ordinary hd cell for every tool. A Python
-retargeter, part of the package ``stiltra``, then moves each drawn cell into the sc16
-template, 5.44 um rows of sixteen tracks on our own stiltra16 site, at twice
-the drive.
+retargeter, part of the package ``stiltra``, then moves each drawn cell into
+the sc16 template, 5.44 um rows of sixteen tracks on our own stiltra16 site,
+at twice the drive.
 
 The drawn cells are the design. The retargeter keeps what made them worth
 drawing, which is the order of the devices along each diffusion strip, the
@@ -603,8 +603,9 @@ already takes beside the hvt pull-ups, with hvtp.4 in the graph. The width
 bound does not count the hvtp rules yet.
 
 Characterisation comes next, with its decks in char/ and its Python in
-stiltra/char/, on the netlists that ``signoff extract`` writes. It will write Liberty for each corner under build/lib/,
-and the Verilog models will then take their delays from it. The architecture
+stiltra/char/, on the netlists that ``signoff extract`` writes. It will write
+Liberty for each corner under build/lib/, and the Verilog models will then
+take their delays from it. The architecture
 plan, section Characterisation, gives the method and its budget.
 
 The sc16 block will place and route every sc16 row cell on the stiltra16

@@ -347,9 +347,9 @@ column is ours.
        the same race when it is drawn (stiltra:cell:stiltra_sc8__fa14_1).
    * - R18
      - The work on the sc16 adders writes fatg_2's schematic as today's
-       fatg_1 at twice the widths, while the fatg rework redesigns fatg_1. An added or
-       renamed device stops the retargeter ("the schematic has no
-       instance"), and a resize under the same names stops it ("the N
+       fatg_1 at twice the widths, while the fatg rework redesigns fatg_1.
+       An added or renamed device stops the retargeter ("the schematic has
+       no instance"), and a resize under the same names stops it ("the N
        band's fingers grow by different ratios"). fatg_2, both
        cut_xor_node entries and the sc16 sign-off then fail for whichever
        lands second, and the fatg rework ran only the sc8 sign-off.
