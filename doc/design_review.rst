@@ -131,9 +131,10 @@ Findings of the first review
      - costs a budget
      - The sc16 P budget is 2.00 um.
      - templates/sc16.toml holds the 2.00 um P budget, and the loader's
-       tests hold the template to the plan's numbers. The widths beside the
-       kit's fa_2 and ha_2 wait for the retargeter and widths.md
-       (stiltra:study:widths).
+       tests hold the template to the plan's numbers. doc/results/widths.md
+       sets each sc16 cell beside the kit's. fa28_2 and ha_2 beside the
+       kit's fa_2 and ha_2 wait for the sc16 adders
+       (stiltra:cell:stiltra_sc16__fa28_2, stiltra:cell:stiltra_sc16__ha_2).
 
 Cases of the second review
 --------------------------
@@ -342,8 +343,8 @@ column is ours.
        fatg and fa14 keep their mux and shorten the race by sizing. The
        hazard is a reported figure with a goal of 10% of VDD, and an adder
        over it is a listed miss with its figure.
-     - Not covered yet: the hazard bench and the resized fatg_1 are not
-       built, and signoff/pending has no row for the bench yet. fa14 meets
+     - Not covered yet: the hazard bench is not written
+       (stiltra:bench:hazard), and fatg_1 is not resized yet. fa14 meets
        the same race when it is drawn (stiltra:cell:stiltra_sc8__fa14_1).
    * - R18
      - The work on the sc16 adders writes fatg_2's schematic as today's
@@ -370,8 +371,8 @@ column is ours.
        netlist and names each device by its path (x1.XMN1). Both
        compressor schematics use the same instance names.
      - Not covered yet: stiltra/netlist.py still stops at a subcircuit
-       call, and the flattening comes with the compressor
-       (stiltra:cell:stiltra_sc8__cmp42_1, then
+       instance (stiltra:retarget:flatten), and the flattening comes with
+       the compressor (stiltra:cell:stiltra_sc8__cmp42_1, then
        stiltra:cell:stiltra_sc16__cmp42_2).
    * - R20
      - The retarget rule depended on ``$(wildcard stiltra/*.py)``. Once
