@@ -4,8 +4,8 @@ Design review
 Several parts of the design are the way they are because a reading of the
 plan found a case that failed on it. Inside a chain the retargeter folds a
 device into an odd number of fingers, so that both of its end nets stay
-where they were. The rails are 0.48 um wide, so that the met1 track beside
-each rail keeps its via pad. Every generator writes under build/, so that
+where they were. The rails are 0.48 um wide, so that a via pad on the met1
+track at y = 0.51 keeps the m1.2 spacing to the rail. Every generator writes under build/, so that
 the rebuilt check compares two different files, and each planted fault
 rebuilds only the cell that it targets.
 
