@@ -1,7 +1,4 @@
-# Drawing procedures shared by the sc8 cell scripts. Coordinates are in um
-# from the cell's lower left corner; the template numbers come from the Tcl
-# file that stiltra writes from templates/sc8.toml.
-
+# Cell state, spacings in um
 namespace eval draw {
     variable width 0
     variable contact 0.17
@@ -27,7 +24,7 @@ proc draw::units {um} {
     return [expr {round($um / $template::grid)}]
 }
 
-# Cell outline
+# New cell, width in sites
 proc draw::begin {name sites} {
     variable width
     variable hints
@@ -35,7 +32,7 @@ proc draw::begin {name sites} {
     set hints {}
     set class CORE
     drc off
-    # The standard-cell device types are locked in the kit's technology file
+    # Unlock the device types first, since the kit's technology file locks them
     tech unlock $template::devices_nfet_type
     tech unlock $template::devices_pfet_type
     snap internal
@@ -43,10 +40,9 @@ proc draw::begin {name sites} {
     set width [expr {$sites * $template::site_width}]
 }
 
-# Rails, wells and supply ports
+# Rails and n-well
 proc draw::rails {} {
     variable width
-    set h $template::row_height
     set half_m1 [expr {$template::rails_met1_width / 2.0}]
     set half_li [expr {$template::rails_li1_width / 2.0}]
     foreach y [list $template::rails_ground_y $template::rails_power_y] {
@@ -58,23 +54,24 @@ proc draw::rails {} {
                 [expr {$x + 0.085}] [expr {$y + 0.085}]
         }
     }
-    set o $template::nwell_overhang
-    rect nwell -$o $template::nwell_bottom [expr {$width + $o}] $template::nwell_top
+    set overhang $template::nwell_overhang
+    rect nwell -$overhang $template::nwell_bottom [expr {$width + $overhang}] $template::nwell_top
 }
 
-# Supply labels: met1 rails, and the wells under the first mcon
+# Four supply ports
 proc draw::supply_ports {first} {
     set x $template::rails_mcon_first_x
-    set g $template::rails_ground_y
-    set p $template::rails_power_y
-    rect pwell [expr {$x - 0.085}] [expr {$g - 0.085}] [expr {$x + 0.085}] [expr {$g + 0.085}]
-    label_port VGND metal1 $x $g $first ground
-    label_port VNB pwell $x $g [expr {$first + 1}] ground
-    label_port VPB nwell $x $p [expr {$first + 2}] power
-    label_port VPWR metal1 $x $p [expr {$first + 3}] power
+    set ground $template::rails_ground_y
+    set power $template::rails_power_y
+    # Pwell square for VNB
+    rect pwell [expr {$x - 0.085}] [expr {$ground - 0.085}] [expr {$x + 0.085}] [expr {$ground + 0.085}]
+    label_port VGND metal1 $x $ground $first ground
+    label_port VNB pwell $x $ground [expr {$first + 1}] ground
+    label_port VPB nwell $x $power [expr {$first + 2}] power
+    label_port VPWR metal1 $x $power [expr {$first + 3}] power
 }
 
-# A tap's wells are its rails' nets, so it has the two rail ports alone
+# Rail ports of a tap
 proc draw::rail_ports {first} {
     set x $template::rails_mcon_first_x
     label_port VGND metal1 $x $template::rails_ground_y $first ground
@@ -100,15 +97,16 @@ proc draw::label_port {name layer x y index use {direction bidirectional} {half 
     }
 }
 
-# A pin on the li1 pin grid, site column i and track j. A narrow li1 strip
-# takes a small label, which must lie on li1 whole to join its net.
+# Pin on the li1 grid
 proc draw::pin {name i j index direction {half 0.085}} {
+    # Pass a smaller half for a narrow strip, since a label joins its net
+    # only if it lies on li1 whole
     set x [expr {$template::pins_x_first + $i * $template::pins_x_pitch}]
     set y [expr {$template::pins_y_first + $j * $template::pins_y_pitch}]
     label_port $name locali $x $y $index signal $direction $half
 }
 
-# A transistor: gate rectangle of the template's device type
+# One transistor
 proc draw::device {kind x1 y1 x2 y2} {
     if {$kind eq "n"} {
         set type $template::devices_nfet_type
@@ -119,34 +117,34 @@ proc draw::device {kind x1 y1 x2 y2} {
     rect $type $x1 $y1 $x2 $y2
 }
 
-# A gate column: an N and a P device on one vertical poly strip
+# Gate column
 proc draw::gate_column {left n_top p_bottom} {
     set right [expr {$left + $template::devices_length}]
-    set nb $template::ndiff_bottom
-    set pt $template::pdiff_top
-    device n $left $nb $right $n_top
-    device p $left $p_bottom $right $pt
-    rect poly $left [expr {$nb - 0.13}] $right $nb
+    set n_bottom $template::ndiff_bottom
+    set p_top $template::pdiff_top
+    device n $left $n_bottom $right $n_top
+    device p $left $p_bottom $right $p_top
+    rect poly $left [expr {$n_bottom - 0.13}] $right $n_bottom
     rect poly $left $n_top $right $p_bottom
-    rect poly $left $pt $right [expr {$pt + 0.13}]
+    rect poly $left $p_top $right [expr {$p_top + 0.13}]
 }
 
-# A gate contact at x, y on a poly pad that reaches sideways to the gate
-# whose left edge is stem. The pad holds the contact by 0.05 across and 0.08
-# along the gap (licon.8, licon.8a).
+# Gate contact on a pad
 proc draw::gate_contact {x y stem} {
+    # The pad reaches sideways to the gate whose left edge is stem, and holds
+    # the contact by 0.05 across and 0.08 along the gap (licon.8, licon.8a)
     set right [expr {$stem + $template::devices_length}]
     rect poly [expr {min($x - 0.135, $stem)}] [expr {$y - 0.165}] \
         [expr {max($x + 0.135, $right)}] [expr {$y + 0.165}]
     square polycont $x $y
 }
 
-# A vertical li1 strip one contact wide
+# Vertical li1 strip
 proc draw::strip {x y1 y2} {
     rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
 }
 
-# A column of diffusion contacts centred on x, between y1 and y2
+# Centred contact column
 proc draw::contacts {layer x y1 y2} {
     variable contact
     variable contact_space
@@ -154,14 +152,14 @@ proc draw::contacts {layer x y1 y2} {
     set count [expr {int(floor(($y2 - $y1 - $contact) / $pitch + 1e-9)) + 1}]
     set used [expr {($count - 1) * $pitch + $contact}]
     set start [expr {$y1 + round(($y2 - $y1 - $used) / 2.0 / $template::grid) * $template::grid}]
-    for {set k 0} {$k < $count} {incr k} {
-        set y [expr {$start + $k * $pitch}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$start + $i * $pitch}]
         rect $layer [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $contact}]
     }
 }
 
-# Contacts of a net other than the rails: their li1 ends 0.08 beyond them
-# and must still clear the li1 rail.
+# Stop a signal net's contacts short of the rails, since their li1 ends
+# 0.08 beyond them and must still clear the li1 rails
 proc draw::signal_contacts {layer x y1 y2} {
     variable li_space
     variable li_end
@@ -171,9 +169,7 @@ proc draw::signal_contacts {layer x y1 y2} {
     contacts $layer $x [expr {max($y1, $low)}] [expr {min($y2, $high)}]
 }
 
-# Met1 lines on tracks. Each point is a net, a track's y, an x and how far
-# the line reaches past that x. A net gets one line a track, from its first
-# point to its last.
+# Met1 lines on tracks
 proc draw::met1_lines {points} {
     array set span {}
     foreach {net y x reach} $points {
@@ -181,36 +177,36 @@ proc draw::met1_lines {points} {
         set low [expr {$x - $reach}]
         set high [expr {$x + $reach}]
         if {[info exists span($key)]} {
-            lassign $span($key) a b
-            set low [expr {min($a, $low)}]
-            set high [expr {max($b, $high)}]
+            lassign $span($key) from to
+            set low [expr {min($from, $low)}]
+            set high [expr {max($to, $high)}]
         }
         set span($key) [list $low $high]
     }
     foreach key [array names span] {
         set y [lindex [split $key ,] 1]
-        lassign $span($key) a b
-        rect metal1 $a [expr {$y - 0.07}] $b [expr {$y + 0.07}]
+        lassign $span($key) from to
+        rect metal1 $from [expr {$y - 0.07}] $to [expr {$y + 0.07}]
     }
 }
 
-# The met1 pad over an mcon, as wide as the kit's L1M1_PR
+# Mcon pad, the kit's L1M1_PR
 proc draw::via_pad {x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
+# Contact-sized square
 proc draw::square {layer x y} {
     rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Implant, threshold and nitride bands as Magic mask hints, in um
+# Mask hint in um
 proc draw::hint {layer x1 y1 x2 y2} {
     variable hints
     dict lappend hints $layer [units $x1] [units $y1] [units $x2] [units $y2]
 }
 
-# The template's full-width bands, so that implants meet those of the
-# neighbours instead of leaving slivers between cells
+# Full-width template bands
 proc draw::bands {} {
     variable width
     foreach {layer span} [list NSDM $template::implant_nsdm PSDM $template::implant_psdm \
@@ -219,7 +215,7 @@ proc draw::bands {} {
     }
 }
 
-# Properties for the abstract and the GDS writer
+# Abstract and GDS properties
 proc draw::finish {path} {
     variable width
     variable hints

@@ -1,4 +1,4 @@
-# Batch driver: write the abstract of one cell
+# Abstract of one cell
 if {[catch {
     load $::env(MAG_FILE)
     lef write $::env(OUT)

@@ -92,10 +92,13 @@ p1 to p5 in place of n1 to n5 and VPWR in place of VGND.
 
 The gap between the bands holds two rows of gate contacts, at y = 0.945 and
 1.515, so that neighbouring gates' poly pads keep the 0.21 um poly spacing.
-Six horizontal met1 tracks carry A, B, CIN, cn and the split internal nodes,
-and short vertical met1 straps near the cell ends take cn, sn, COUT and SUM
-across the gap, where the input lines have ended. That is what fits the cell
-in the kit's 16 sites. All pins are li1 on the pin grid.
+Six horizontal met1 tracks carry A, B, CIN, cn and the split internal nodes.
+No net crosses the gap in li1, because the gate contacts' li1 fills it, so
+short vertical met1 straps near the cell ends take cn, sn, COUT and SUM
+across, where the input lines have ended. That is what fits the cell in the
+kit's 16 sites. Where two vias on neighbouring tracks would come too close, a
+via moves sideways on a widened piece of its gate's li1 strip. All pins are
+li1 on the pin grid.
 
 Pin access
 ~~~~~~~~~~
@@ -313,6 +316,14 @@ neighbouring tracks and the break between the chains. A denser arrangement
 would have to share strips between contacts and crossing nets, which this
 drawing does not try.
 
+The script places most columns by their spacing to the one on their left:
+0.215 um from a gate to its diffusion contact, 0.34 um between lanes through
+the gap and 0.43 um where two vias sit on neighbouring tracks. Two columns
+with gate contacts in the same row would need 0.48 um. The li1 over the high
+contacts of columns 4 and 6 reaches sideways, so the lanes beside them keep
+at least 0.42 um from them. The SUM and COUT lanes and column 12's strip,
+which carries B, sit on pin columns, at x = 2.07, 3.45 and 8.51.
+
 The met1 lines of x, xn, B and bn and of cb and ab run over much of the
 pins' li1, so the pins offer a router few places for a via. A and SUM, which
 are li1 alone otherwise, therefore each have a short met1 line of their own
@@ -427,7 +438,11 @@ bands. The inner gates use a low row at y = 0.945 and a high row at 1.53, and
 neighbouring gates never share a row unless their contacts move apart. cn
 and sn rise from their N contacts in the breaks and run through the P band to
 their P contacts, then along the tracks between the bands to the OAI's cn
-gate and the SUM inverter. B is one li1 line on the track at y = 1.53. A
+gate and the SUM inverter, cn on the track at y = 0.85 under the A and B
+contacts and sn on the one at 1.19. The inner N contacts sit low, so that
+their li1 clears cn's line, and the inner P contacts sit low or high in the
+band, so that li1 lines pass between them. B is one li1 line on the track at
+y = 1.53. A
 needs met1, a line on the track at y = 1.19 and a short strap up to its OAI
 contact, and the OAI node n2 is joined by met1 on the track at y = 0.51.
 COUT and SUM are li1 strips at the cell ends, on the pin columns x = 0.23 and
@@ -587,7 +602,8 @@ and their contact sits at the right end. an reaches it on met1: a strap from
 its N drain at the left end up to a line on the track at y = 1.53, and along
 that line to the right end. A's contact sits on its gate, and A's li1 runs
 up the pin column x = 0.69 over the tracks at y = 0.85 and 1.19, where the
-shared rail contact has a single low contact in N and starts high in P. The
+shared rail contact has a single low contact in N. The rail contact at the
+right end starts high in P, above an's li1 to the output gate contact. The
 an strap holds its mcon by 0.03 um sideways and 0.06 um along it, so that a
 via1 pad on A keeps 0.14 um from it.
 

@@ -2,25 +2,23 @@ draw::begin stiltra_sc8__tap_1 1
 set draw::class "CORE WELLTAP"
 draw::rails
 
+# Tap column and rails
 set x $template::rails_mcon_first_x
 set ground $template::rails_ground_y
 set power $template::rails_power_y
 set width $template::site_width
 
-# Substrate tap under the ground rail. Its diffusion is one contact wide,
-# so that taps placed side by side keep the diffusion spacing.
+# Substrate tap under ground
 draw::rect psubdiff [expr {$x - 0.085}] [expr {$ground + 0.32}] [expr {$x + 0.085}] [expr {$ground + 0.77}]
 draw::square psubdiffcont $x [expr {$ground + 0.545}]
 draw::rect locali [expr {$x - 0.085}] $ground [expr {$x + 0.085}] [expr {$ground + 0.71}]
 
-# Well tap under the power rail
+# Well tap under power
 draw::rect nsubdiff [expr {$x - 0.085}] [expr {$power - 0.77}] [expr {$x + 0.085}] [expr {$power - 0.32}]
 draw::square nsubdiffcont $x [expr {$power - 0.545}]
 draw::rect locali [expr {$x - 0.085}] [expr {$power - 0.71}] [expr {$x + 0.085}] $power
 
-# Implants swap bands here. Thin strips of the neighbours' own implant run
-# under each rail, so that the bands meet across the cell's sides, and the
-# tap's own implant keeps the implant spacing from the neighbours' bands.
+# Swapped implant bands
 set nsdm $template::implant_nsdm
 set psdm $template::implant_psdm
 set split [expr {$ground - [lindex $nsdm 0]}]
@@ -30,5 +28,6 @@ draw::hint NSDM 0 [expr {[lindex $nsdm 1] + $draw::implant_space}] $width [expr 
 draw::hint PSDM 0 [expr {$power - $split}] $width [lindex $psdm 1]
 draw::hint HVTP 0 [lindex $template::implant_hvtp 0] $width [lindex $template::implant_hvtp 1]
 
+# Two rail ports
 draw::rail_ports 1
 draw::finish $::env(OUT)

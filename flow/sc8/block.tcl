@@ -1,13 +1,12 @@
-# Make passes every file that this script reads in the environment.
-
-# Floorplan. Taps every 27.6 um cut each row into pieces that the 16- and
-# 20-site adders and the kit's 16- to 21-site flip-flops fill poorly, and
-# detailed placement failed in a square core at 65% in the place-and-route
-# trial, so the core is wider than it is tall and half full.
+# Keep the core wide and half full. Taps every 27.6 um cut each row into
+# pieces that the 16- and 20-site adders and the kit's 16- to 21-site
+# flip-flops fill poorly, and detailed placement failed in a square core at
+# 65% in the place-and-route trial.
 set utilisation 50
 set aspect_ratio 0.6
 set core_space 4
 
+# Inputs from make
 foreach name {TECH_LEF KIT_LEF BLOCK_CELLS BLOCK_NETLIST TRACKS PDN OUT THREADS} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "block.tcl: $name is not set"
@@ -28,14 +27,15 @@ foreach lef $block_lef {
 read_verilog $::env(BLOCK_NETLIST)
 link_design $block_module
 
-# Floorplan, tracks, taps and power grid
+# Core, tracks, taps, power grid
 initialize_floorplan -site unithd -utilization $utilisation -aspect_ratio $aspect_ratio -core_space $core_space
 source $::env(TRACKS)
 tapcell -distance 14 -tapcell_master $block_tap
 source $::env(PDN)
 pdngen
 
-# Placement. The pins follow a first placement, and the cells follow the pins.
+# Place twice, since the pins follow a first placement and the cells then
+# follow the pins
 global_placement -skip_io -density [expr {$utilisation / 100.0 + 0.1}]
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density [expr {$utilisation / 100.0 + 0.1}]
@@ -43,16 +43,17 @@ detailed_placement
 optimize_mirroring
 check_placement -verbose
 
-# The kit's fill, which sc8 rows use (design review R14)
+# Kit fill (design review R14)
 filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
 check_placement -verbose
 
-# Routing, with the layers of the platform's fastroute.tcl
+# Routing layers of fastroute.tcl
 set_global_routing_layer_adjustment met1-met5 0.2
 set_routing_layers -signal met1-met5 -clock met3-met5
 global_route -congestion_report_file $out/congestion.rpt
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
 
+# Area and results
 report_design_area
 write_def $out/final.def
 write_db $out/final.odb

@@ -1,5 +1,6 @@
-# Magic swallows errors in a sourced script, so report them and exit non-zero.
+# Magic swallows errors in a sourced script, so report them and exit non-zero
 if {[catch {
+    # Inputs from make
     foreach name {BLOCK_CELLS TECH_LEF KIT_GDS DEF OUT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -18,7 +19,8 @@ if {[catch {
         load $layout -dereference
     }
 
-    # Routing. The technology LEF defines the vias that the DEF names.
+    # Read the technology LEF first, since it defines the vias that the DEF
+    # names
     lef read $::env(TECH_LEF)
     def read $::env(DEF)
     load $block_module
