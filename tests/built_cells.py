@@ -20,7 +20,7 @@ def sources(cell):
     source = SC16.retarget_cells()[cell]["source"]
     mag = built(f"build/mag/sc8/{source}.mag")
     netlist = ROOT / "build" / "schematic" / "sc8" / f"{source}.spice"
-    # The Makefile netlists no sc8 filler, since it is a retargeter source only
+    # The Makefile netlists no sc8 filler, since it is a retargeter source only.
     if source == "stiltra_sc8__fill_1":
         assert not netlist.exists(), f"{netlist} exists, but the sc8 filler has no schematic"
         netlist = None

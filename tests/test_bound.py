@@ -27,13 +27,14 @@ def um(units):
 
 
 def test_dimensions_from_the_rule_table():
-    # gate length, 2 x licon.11 + licon.1, poly.2, licon.11 + licon.1 + licon.5a + difftap.3 / 2, site
+    # In rule terms these are the gate length, 2 x licon.11 + licon.1, poly.2,
+    # licon.11 + licon.1 + licon.5a + difftap.3 / 2 and the site.
     assert DIMENSIONS == Dimensions(length=30, contacted=56, uncontacted=42, end=80, site=92)
     assert [um(v) for v in (DIMENSIONS.contacted, DIMENSIONS.uncontacted, DIMENSIONS.end)] \
         == [0.28, 0.21, 0.40]
 
 
-# hand calculation
+# Hand calculation
 
 def inv_4_bands():
     p = fold_chain(Chain(("VPWR", "VPWR"), (Device("MP", "A", "VPWR", "Y", 2),)), {"MP": 800}, 400, 84)
@@ -45,12 +46,12 @@ def test_inv_4_by_hand():
     bound = cell_bound(inv_4_bands(), RAILS | {"A", "Y"}, DIMENSIONS)
     p = bound.bands["p"]
     assert (p.fingers, p.chains, p.uncontacted) == (2, 1, 0)
-    # two gates of 0.15, one contacted terminal of 0.28 (Y), two ends of 0.40 (VPWR)
+    # Two gates of 0.15, one contacted terminal of 0.28 (Y) and two ends of 0.40 (VPWR).
     hand = 2 * 0.15 + 1 * 0.28 + 2 * 1 * 0.40
     assert hand == pytest.approx(1.38)
     assert um(p.width) == pytest.approx(hand)
     assert um(bound.bands["n"].width) == pytest.approx(hand)
-    # 1.38 um is exactly three sites of 0.46 um
+    # Exactly three 0.46 um sites
     assert bound.sites == 3
     assert bound.record(GRID) == {
         "sites": 3,
@@ -69,7 +70,7 @@ def test_one_grid_unit_over_whole_sites_rounds_up():
     assert (over.bands["p"].width, over.sites) == (3 * 92 + 1, 4)
 
 
-# design review R9
+# Design review R9
 
 def test_needless_split_leaves_the_bound_unchanged():
     whole = strip("VPWR", "A", "n1", "B", "n2", "B", "n1", "B", "n2", "CIN", "y")
@@ -80,13 +81,13 @@ def test_needless_split_leaves_the_bound_unchanged():
     assert one == two
     p = one.bands["p"]
     assert (p.fingers, p.chains) == (5, 1)
-    # 5 x 0.15 + 4 x 0.28 + 2 x 0.40 = 2.67 um, 6 sites; the split drawn as given would be 7
+    # 5 x 0.15 + 4 x 0.28 + 2 x 0.40 = 2.67 um, or 6 sites. The split drawn as given would take 7.
     assert um(p.width) == pytest.approx(5 * 0.15 + 4 * 0.28 + 2 * 0.40)
     assert one.sites == 6
 
 
 def test_a_needed_split_counts_two_chains():
-    # B folded to two fingers between n1 and n2 leaves four nets of odd degree
+    # B folded to two fingers between n1 and n2 leaves four nets of odd degree.
     split = [strip("VPWR", "A", "n1", "B", "n2", "B", "n1"), strip("n2", "CIN", "y")]
     bound = cell_bound({"n": [], "p": split}, RAILS | {"A", "B", "CIN", "y"}, DIMENSIONS)
     assert (bound.bands["p"].fingers, bound.bands["p"].chains) == (4, 2)
@@ -106,7 +107,7 @@ def test_two_components_count_both_ends():
     assert joined.sites == 3
 
 
-# uncontacted terminal
+# Uncontacted terminal
 
 def nand2(n_band=None, extra_ports=()):
     return {
@@ -121,7 +122,7 @@ def test_series_node_saves_a_contact():
     n, p = bound.bands["n"], bound.bands["p"]
     assert n.uncontacted == 1
     assert um(n.width) == pytest.approx(2 * 0.15 + 0.21 + 2 * 0.40)
-    # VPWR joins two fingers too, but it is a rail
+    # VPWR joins two fingers too, but it is a rail.
     assert p.uncontacted == 0
     assert um(p.width) == pytest.approx(2 * 0.15 + 0.28 + 2 * 0.40)
     assert bound.sites == 3
@@ -149,7 +150,7 @@ def test_closed_ring_of_series_nodes_keeps_one_end_contacted():
     assert (bound.fingers, bound.chains, bound.uncontacted) == (2, 1, 1)
 
 
-# the larger band wins, in both orders
+# Larger band, both orders
 
 @pytest.mark.parametrize("wide", ["n", "p"])
 def test_larger_band_sets_the_sites(wide):
@@ -167,7 +168,7 @@ def test_no_device_is_one_site():
     assert all((b.fingers, b.chains, b.width) == (0, 0, 0) for b in bound.bands.values())
 
 
-# second computation: the best of every order and orientation of a few fingers
+# Brute force on small bands
 
 def brute_force(edges, contacted, dimensions):
     degree = {}
@@ -200,18 +201,22 @@ def test_bound_matches_brute_force_on_small_bands():
             (edges, contacted)
 
 
-# garbled input
+# Garbled input
 
 @pytest.mark.parametrize("bands, ports, dimensions, message", [
+    # Wrong band sets
     ({"n": []}, RAILS, DIMENSIONS, r"expected the bands n, p, found \['n'\]"),
     ({"n": [], "p": [], "q": []}, RAILS, DIMENSIONS, r"expected the bands n, p"),
     ([], RAILS, DIMENSIONS, r"expected the bands n, p, found list"),
+    # Bad dimensions
     ({"n": [], "p": []}, RAILS, replace(DIMENSIONS, length=-30), r"dimension length = -30"),
     ({"n": [], "p": []}, RAILS, replace(DIMENSIONS, site=0), r"dimension site = 0"),
     ({"n": [], "p": []}, RAILS, replace(DIMENSIONS, end=0.4), r"dimension end = 0.4"),
     ({"n": [], "p": []}, RAILS, None, r"expected Dimensions, found NoneType"),
+    # Bad ports
     ({"n": [], "p": []}, "VPWR", DIMENSIONS, r"ports: expected a collection"),
     ({"n": [], "p": []}, {""}, DIMENSIONS, r"port '' is not a net name"),
+    # Bad chains
     ({"n": "VGND A Y", "p": []}, RAILS, DIMENSIONS, r"band n: expected a list of folded chains"),
     ({"n": [("VGND", "A", "Y")], "p": []}, RAILS, DIMENSIONS, r"band n: expected a FoldedChain, found tuple"),
     ({"n": [FoldedChain(("VGND",), (Finger("M", "A", 100),))], "p": []}, RAILS, DIMENSIONS,

@@ -49,7 +49,7 @@ def bench(tmp_path_factory):
     return get
 
 
-# Stand-ins
+# Stand-in chains
 
 def test_ideal_pair_ratio_is_one(bench):
     summary = read_summary(bench("ideal_pair"))
@@ -70,6 +70,7 @@ def test_ideal_pair_against_hand_calculation(bench):
     assert summary["chain_fall"] == pytest.approx(8 * fall, rel=0.03)
     assert summary["bit4_rise"] == pytest.approx(rise, rel=0.03)
     assert summary["bit4_fall"] == pytest.approx(fall, rel=0.03)
+    # Slews, 20% to 80%
     slew_rise = math.log(4) * SECOND_UP * second_load
     slew_fall = math.log(4) * SECOND_DOWN * second_load
     for name in ["cin4_slew", "stage_cin_slew", "stage_cout_slew"]:

@@ -15,12 +15,15 @@ PINS = (SC16.units("pins.x_first"), SC16.units("pins.x_pitch"))
 
 def graph_of(cell):
     """The horizontal graph of one sc16 cell, built as retarget() builds it."""
+    # Recognise and match
     mag, source_netlist, target_netlist = sources(cell)
     rec = recognise.recognise(magfile.read(mag), mag.stem, SC8)
     if source_netlist:
         recognise.match(rec, netlist.read(source_netlist, mag.stem), SC8.grid)
+    # Fold to the target
     target = netlist.read(target_netlist, cell)
     folds, _, _, ratios = pipeline._fold_devices(rec, target, SC16)
+    # Place and build the graph
     vmap = constraints.VerticalMap(SC8, SC16, ratios["n"], ratios["p"])
     items, _ = pipeline.place(rec, vmap, pipeline._hint_map(SC8, SC16), folds, SC16)
     return constraints.build(items, rec.width, constraints.Rules(SC16))

@@ -19,7 +19,7 @@ def rule(name):
     return values[0]
 
 
-# band map
+# Band map
 
 @pytest.mark.parametrize("ratios", [(2, 2), (1, 1)])
 def test_band_map_never_shrinks_a_distance(ratios):
@@ -33,8 +33,9 @@ def test_band_map_never_shrinks_a_distance(ratios):
 
 
 def test_band_map_at_the_finger_budgets():
-    # 306 / 130 fills the sc16 N budget of 1.53 um from 0.65 um, and 2 the P budget of 2.00 um from 1.00 um
+    # 306 / 130 fills the sc16 N budget of 1.53 um from 0.65 um, and 2 the P budget of 2.00 um from 1.00 um.
     VerticalMap(SC8, SC16, Fraction(306, 130), 2)
+    # A step past each budget
     with pytest.raises(ConstraintError, match="finger budget"):
         VerticalMap(SC8, SC16, Fraction(307, 130), 2)
     with pytest.raises(ConstraintError, match="finger budget"):
@@ -56,7 +57,7 @@ def test_band_map_off_the_grid_fails():
         vmap(48)
 
 
-# rules between layers
+# Rules between layers
 
 @pytest.mark.parametrize("contact, gate", [("ndiffc", "scnmos"), ("pdiffc", "scpmoshvt")])
 def test_diffusion_contact_beside_gate_is_licon_11(contact, gate):
@@ -70,12 +71,14 @@ def test_poly_contact_beside_diffusion_is_licon_14_or_its_p_value():
 
 
 def test_hvtp_rules_for_scpmos_beside_scpmoshvt():
-    # hvtp.3 and hvtp.4 are both 0.18 um in the table, so one is moved a step to tell them apart
+    # hvtp.3 and hvtp.4 are both 0.18 um in the table, so we move one a step to tell them apart.
     table = dict(SC16.rules, hvtp_spacing_to_pfet=Rule("hvtp.4", 0.185, "klayout"))
     rules = Rules(replace(SC16, rules=table))
     assert rules.between("hint:HVTP", "scpmos") == rules.between("scpmos", "hint:HVTP") == 37
     assert rules.enclosure("scpmoshvt", "hint:HVTP") == rule("hvtp.3") == 36
 
+
+# Edge weights, both orders
 
 def test_graph_keeps_the_greater_weight_in_either_order():
     for weights in ((3, 5), (5, 3)):
@@ -85,7 +88,7 @@ def test_graph_keeps_the_greater_weight_in_either_order():
         assert graph.edges == {(0, 2): 5}
 
 
-# horizontal graph
+# Horizontal graph
 
 def li1(x1, y1, width=34, height=100):
     return Item("locali", x1, x1 + width, y1, y1 + height)

@@ -15,7 +15,7 @@ def test_patch_says_it_is_a_deliberate_test_bug(patch):
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
 def test_patch_applies_to_the_current_code(patch, tmp_path):
-    # The copy holds the files that the patch names, as they are now
+    # Copy of the patched files
     for line in patch.read_text().splitlines():
         if line.startswith("+++ b/"):
             name = line[len("+++ b/"):].split()[0]

@@ -50,7 +50,7 @@ def sequence(folded):
     return out
 
 
-# one device
+# One device
 
 @pytest.mark.parametrize("target, widths", [
     (400, (400,)),
@@ -69,7 +69,8 @@ def test_budget_one_step_over_inside_a_chain_takes_three():
 
 
 def test_widths_spread_smaller_first():
-    # 2.00 um in three fingers under a budget below 2.00 um (architecture plan, section Retargeter)
+    # 2.00 um in three fingers under a budget below 2.00 um, the example of the
+    # architecture's Retargeter section.
     budget = units(1.87)
     assert fold("MP", 400, budget, P_LEAST, Need.ODD).widths == (133, 133, 134)
     assert [w * 0.005 for w in (133, 133, 134)] == pytest.approx([0.665, 0.665, 0.670])
@@ -82,7 +83,7 @@ def test_widths_spread_smaller_first():
     (3 * 84 - 1, 2, True),
 ])
 def test_finger_exactly_at_least_width_and_one_step_under(target, count, split):
-    # sc8's P budget of 1.00 um: two fingers fit, and three land at or just under 0.42 um
+    # Under sc8's P budget of 1.00 um two fingers fit, and three land at or just under 0.42 um.
     budget = SC8.units("pdiff.max_finger")
     least = SC8.units("devices.pfet_min_width")
     assert (budget, least) == (200, 84)
@@ -130,7 +131,7 @@ def test_even_need_bumps_an_odd_count():
 
 
 def test_no_count_fits():
-    # sc8 N: 0.70 um needs two fingers, and two fingers fall under 0.36 um
+    # In sc8's N band 0.70 um needs two fingers, and two fingers fall under 0.36 um.
     with pytest.raises(FoldError, match=r"device MN: target 140 fits no finger count"):
         fold("MN", 140, SC8.units("ndiff.max_finger"), SC8.units("devices.nfet_min_width"))
 
@@ -153,6 +154,8 @@ def test_widths_add_up_and_stay_within_limits(budget, least, need):
             assert result.fingers == fewest
 
 
+# Garbled arguments
+
 @pytest.mark.parametrize("args, message", [
     (("MP", -400, 400, 84), r"device MP: target -400 is not a positive"),
     (("MP", 400, 0, 84), r"device MP: budget 0 is not a positive"),
@@ -167,7 +170,7 @@ def test_garbled_fold(args, message):
         fold(*args)
 
 
-# design review R1
+# Design review R1
 
 def r1_chain():
     return chain("VPWR", "A", "n1", "B", "n2", "CIN", "y")
@@ -179,7 +182,7 @@ def test_r1_odd_count_keeps_both_end_nets():
     assert result.breaks == ()
     (folded,) = result.chains
     assert sequence(folded) == ["VPWR", "A", "n1", "B", "n2", "B", "n1", "B", "n2", "CIN", "y"]
-    # n1 never stands where n2 belongs: the terminal before CIN is n2
+    # n2, not n1, before CIN
     assert folded.terminals[folded.fingers.index(Finger("CIN", "CIN", 400))] == "n2"
     needs = {f.device: f.need for f in result.folds}
     assert needs == {"A": Need.FREE, "B": Need.ODD, "CIN": Need.FREE}
@@ -187,7 +190,7 @@ def test_r1_odd_count_keeps_both_end_nets():
 
 
 def test_r1_split_when_three_fingers_fall_under_least_width():
-    # sc8's P limits: 1.20 um fits two 0.60 um fingers, three would be 0.40 um
+    # Under sc8's P limits 1.20 um fits two 0.60 um fingers, and three would be 0.40 um.
     budget, least = SC8.units("pdiff.max_finger"), SC8.units("devices.pfet_min_width")
     targets = {"A": units(1.00), "B": units(1.20), "CIN": units(1.00)}
     result = fold_chain(r1_chain(), targets, budget, least)
@@ -202,7 +205,7 @@ def test_r1_split_when_three_fingers_fall_under_least_width():
 
 
 def test_r1_transmission_gate_pair_of_one_finger_each():
-    # a transmission gate's P half, alone in its strip
+    # A transmission gate's P half
     result = fold_chain(chain("a", "SN", "b"), {"SN": units(2.00)}, P_BUDGET, P_LEAST)
     assert [sequence(c) for c in result.chains] == [["a", "SN", "b"]]
 
@@ -216,7 +219,7 @@ def test_r1_two_device_chain_over_budget_turns_the_end_device():
     assert result.breaks == ()
 
 
-# chain ends, in both orders
+# Chain ends, both orders
 
 def test_left_end_device_turns_round():
     result = fold_chain(chain("VPWR", "A", "n1", "B", "y"),
@@ -230,10 +233,10 @@ def test_right_end_device_keeps_its_left_net():
     assert [sequence(c) for c in result.chains] == [["VPWR", "A", "n1", "B", "y", "B", "n1"]]
 
 
-# shared net at both ends
+# Shared net at both ends
 
 def shared_chain():
-    # a device drawn with two fingers between two neighbours on VPWR
+    # Two fingers between VPWR neighbours
     return chain("a", "A", "VPWR", "D", "VPWR", "E", "b", fingers={"D": 2, "D.inside": "Y"})
 
 
@@ -266,10 +269,10 @@ def test_device_after_a_break_may_turn_round():
     ]
 
 
-# design review R12
+# Design review R12
 
 def test_r12_merged_inverter_refolds_from_the_total():
-    # sc8 inv_2 drawn: P 2 x 1.00 um and N 2 x 0.65 um, merged into one device each
+    # sc8's inv_2 is drawn as P 2 x 1.00 um and N 2 x 0.65 um and merged into one device each.
     pull_up = Chain(("VPWR", "VPWR"), (Device("MP", "A", "VPWR", "Y", 2),))
     pull_down = Chain(("VGND", "VGND"), (Device("MN", "A", "VGND", "Y", 2),))
     p = fold_chain(pull_up, {"MP": units(4.00)}, P_BUDGET, P_LEAST)
@@ -281,6 +284,8 @@ def test_r12_merged_inverter_refolds_from_the_total():
     assert p.breaks == n.breaks == ()
 
 
+# Widths over a chain
+
 def test_widths_of_a_chain_add_up():
     targets = {"A": 401, "B": 777, "CIN": 1203}
     result = fold_chain(r1_chain(), targets, P_BUDGET, P_LEAST)
@@ -288,7 +293,7 @@ def test_widths_of_a_chain_add_up():
         assert sum(f.width for c in result.chains for f in c.fingers if f.device == name) == target
 
 
-# garbled chains
+# Garbled chains
 
 @pytest.mark.parametrize("make, targets, message", [
     (lambda: Chain(("a",), ()), {}, r"chain has no devices"),

@@ -20,7 +20,7 @@ def as_sc8(tmp_path, case):
     return path
 
 
-# cell list
+# Cell list
 
 def test_cells_in_order(tmp_path):
     assert cells(as_sc8(tmp_path, "listed.toml")) == ["stiltra_sc8__inv_1", "stiltra_sc8__tap_1"]
@@ -64,7 +64,7 @@ def test_cells_command_fails_on_garbled_list(tmp_path):
     assert "not readable as TOML" in run.stderr
 
 
-# the list binds the function table
+# Function table against the list
 
 def test_functions_of_a_listed_cell():
     listed = ["stiltra_case__adder", "stiltra_case__inv"]

@@ -49,7 +49,7 @@ def test_pads_and_tracks_come_from_the_platform(rules):
     assert (rules.x_offset, rules.x_pitch, rules.y_offset, rules.y_pitch) == (230, 460, 170, 340)
 
 
-# Limits, each at the limit and one grid step past it
+# At and past each limit
 @pytest.mark.parametrize("cell, expected", [
     ("pad_at_spacing", 1),
     ("pad_under_spacing", 0),
@@ -70,7 +70,7 @@ def test_supplies_are_not_counted(rules):
     assert set(counts_of(CASES / "spacing.lef", rules)["pad_at_spacing"]) == {"A"}
 
 
-# Pins under the goal, fewest first, in either order of input
+# Short pins, both orders
 @pytest.mark.parametrize("order", [("x", "y"), ("y", "x")])
 def test_short_pins_fewest_first(order):
     found = {"x": {"A": [(1, 1)], "B": [(1, 1), (2, 2)]}, "y": {"A": []}}
@@ -116,13 +116,14 @@ def test_tracks_without_met2_fail(tmp_path):
         pinaccess.read_rules(techlef(), path)
 
 
-# Counts against the figures worked out by hand
+# Counts by hand
 def test_trial_fa28_matches_the_hand_count(rules):
     """fa28_1 as it stood in the architecture's place-and-route trial, which
-    found A 5, B 1, CIN 1, COUT 2 and SUM 2. From the rectangles: at y = 0.85 A's pads at x 1.61, 2.07, 2.99, 3.91, 4.83 and 5.29 sit
-    0.11 over the via landings of the 0.495 line; at y = 1.53 B's pads under
-    the CIN line are 0.11 from it, leaving x = 1.15; at y = 1.87 CIN keeps only
-    x = 3.45, clear of the landings above and of B's below."""
+    found A 5, B 1, CIN 1, COUT 2 and SUM 2. From the rectangles: at y = 0.85
+    A's pads at x 1.61, 2.07, 2.99, 3.91, 4.83 and 5.29 sit 0.11 over the via
+    landings of the 0.495 line; at y = 1.53 B's pads under the CIN line are
+    0.11 from it, leaving x = 1.15; at y = 1.87 CIN keeps only x = 3.45, clear
+    of the landings above and of B's below."""
     assert counts_of(CASES / "fa28_trial.lef", rules)["stiltra_sc8__fa28_1"] == {
         "A": 5, "B": 1, "CIN": 1, "COUT": 2, "SUM": 2}
 
@@ -133,7 +134,7 @@ def test_kit_full_adder_has_eight_on_a_and_b(rules):
     assert (len(counts["A"]), len(counts["B"])) == (8, 8)
 
 
-# The committed report and the pending list
+# Committed report and pending list
 def committed_lefs():
     return [ROOT / "lef" / template / f"{cell}.lef" for template in ("sc8", "sc16")
             for cell in library.cells(ROOT / "signoff" / f"{template}.toml")]

@@ -41,7 +41,7 @@ def wide_rail(tmp_path, width):
     return path
 
 
-# committed views against a fresh generation
+# Committed views against fresh ones
 
 def test_committed_site_lef_is_current(tmp_path):
     out = tmp_path / "stiltra16_site.lef"
@@ -81,7 +81,7 @@ def test_tracks_at_the_starting_rail_have_no_wire_only_line():
     assert "keeps m1.2 (0.14) to the 0.48 um rails (design review R3)" in text
 
 
-# a wider rail (design review R3)
+# Wider rail (design review R3)
 
 def test_wide_rail_makes_wire_only_tracks(tmp_path):
     out = tmp_path / "tracks.tcl"
@@ -102,7 +102,7 @@ def test_rail_just_past_the_limit(tmp_path):
     assert "0.135 um from the 0.49 um rail" in out.read_text()
 
 
-# broken inputs
+# Broken inputs
 
 @pytest.mark.parametrize("case, message", [
     ("garbled.tcl", r"garbled\.tcl:4: not a make_tracks line with four options"),
@@ -131,11 +131,7 @@ def test_broken_template_writes_no_site(tmp_path):
     assert not out.exists()
 
 
-# OpenROAD reads the site and the tracks
-#
-# The test runs openroad on the sky130hd technology LEF and the committed
-# site LEF, floorplans an empty design on stiltra16 rows, sources the committed
-# tracks.tcl and prints the rows and track grids.
+# Site and tracks in OpenROAD
 
 OPENROAD_SCRIPT = """\
 read_lef {tech}
@@ -168,10 +164,13 @@ def test_openroad_floorplans_on_the_site(tmp_path):
     assert run.returncode == 0, log
     assert "[ERROR" not in log and "[WARNING" not in log, log
 
+    # Rows in both orientations
     rows = [line.split()[1:] for line in log.splitlines() if line.startswith("row ")]
     assert len(rows) == 8, log
     assert {tuple(row[:3]) for row in rows} == {("stiltra16", "460", "5440")}
     assert [row[3] for row in rows] == ["R0", "MX"] * 4
+
+    # Track grids
     grids = {}
     for line in log.splitlines():
         if line.startswith("tracks "):
@@ -180,7 +179,7 @@ def test_openroad_floorplans_on_the_site(tmp_path):
             grids[layer] = ({int(v) for v in xs.split()}, {int(v) for v in ys.split()})
     assert set(grids) == {"li1", "met1", "met2", "met3", "met4", "met5"}
 
-    # every row's pin grid lies on the li1 and met1 tracks, in both orientations
+    # Pin grid on the tracks
     for *_, sites, x, y in rows:
         pin_x = {int(x) + 230 + 460 * i for i in range(int(sites))}
         pin_y = {int(y) + 170 + 340 * j for j in range(16)}

@@ -56,7 +56,7 @@ def template_copy(tmp_path, changes):
     return edited(tmp_path, ROOT / "templates" / "sc16.toml", changes)
 
 
-# closed form and ladder
+# Closed form and ladder
 
 def test_closed_form_against_hand_calculation():
     # 59 mA drawn evenly from a 10 ohm rail fed at both ends: 0.059 x 10 / 8 = 73.75 mV in the
@@ -92,7 +92,7 @@ def test_ladder_log_with_a_node_missing_fails():
         rail.ladder_drops(text, {"even": (1e-3, 0.1)}, 2)
 
 
-# hand calculations of the other figures
+# Other figures by hand
 
 def test_sheet_resistance_against_hand_calculation():
     # 0.145 x (1 + 3.179e-3 x 95 + 3.094e-7 x 95^2) = 0.145 x 1.304797 = 0.189196 ohm/sq at 125 C
@@ -143,11 +143,10 @@ def test_peak_drop_against_hand_calculation():
 
 
 def test_limit_rate_against_hand_calculation():
-    # 200 MHz at 0.8 mA/um against 1.0 mA/um: 250 MHz
     assert rail.limit_rate(200e6, 0.8, 1.0) == pytest.approx(250e6, rel=1e-12)
 
 
-# the width and its limits
+# The width and its limits
 
 def test_width_stays_just_inside_both_limits():
     decision = rail.choose_width(0.48, 0.01, 0.4799, 1.0, 0.0899, 0.09)
@@ -184,6 +183,8 @@ def test_width_refuses_a_zero_limit():
     with pytest.raises(rail.StudyError, match="positive"):
         rail.choose_width(0.48, 0.01, 0.4, 0.0, 0.01, 0.09)
 
+
+# The report
 
 @pytest.mark.parametrize("average, width, fate", [
     # 30 uA a cell puts 0.59 mA in the rail, which needs 0.563 um and so 0.57 um. A bare
@@ -229,7 +230,7 @@ def test_report_gives_the_sign_off_bar_as_the_drop_budget():
     assert "allowance" not in text
 
 
-# the template's numbers
+# The template's numbers
 
 def test_template_numbers():
     result = evaluate({125: stage()})
@@ -270,6 +271,8 @@ def test_lost_pin_tracks(width, expected):
     assert rail.lost_pin_tracks(SC16, width) == expected
 
 
+# Broken templates
+
 def test_missing_template_fails(tmp_path):
     with pytest.raises(rail.StudyError, match="no such template"):
         rail.read_template(tmp_path / "sc16.toml")
@@ -292,7 +295,7 @@ def test_missing_rule_table_fails(tmp_path):
         rail.read_template(ROOT / "templates" / "sc16.toml", tmp_path / "sky130.toml")
 
 
-# worst picks, in both orders
+# Worst picks, in both orders
 
 @pytest.mark.parametrize("power, ground, expected", [
     (1.6e-3, 1.5e-3, ("pwr", 1.6e-3)),
@@ -326,7 +329,7 @@ def test_worst_average_rail(power, ground):
     assert result["corners"][125]["average"] == 22e-6
 
 
-# logs and inputs that must fail
+# Stage logs
 
 def test_stage_log_reads():
     figures = rail.stage_figures_from_text((CASES / "stage.txt").read_text(), 5e-9, "stage.txt")
@@ -372,6 +375,8 @@ def test_stage_log_with_a_figure_twice_fails():
         rail.stage_figures_from_text(text, 5e-9, "stage.txt")
 
 
+# Broken kit and flow files
+
 @pytest.mark.parametrize("case, message", [
     ("no_temperature.tlef", "names no mA/um unit or Tj"),
     ("no_resistance.tlef", "lacks RESISTANCE RPERSQ"),
@@ -397,6 +402,8 @@ def test_missing_resistor_model_fails(tmp_path):
     with pytest.raises(rail.StudyError, match="no tc2"):
         rail.read_temperature_coefficients(tmp_path / "models.spice")
 
+
+# Broken study inputs
 
 def test_garbled_study_fails(tmp_path):
     (tmp_path / "rail.toml").write_text("[stage]\nload = 50e-15\n")
@@ -430,7 +437,7 @@ def test_models_that_ngspice_cannot_load_fail(tmp_path):
         rail.run_stages(study, models, tmp_path)
 
 
-# the kit's own files
+# The kit's own files
 
 def test_kit_figures():
     met1 = rail.read_met1(PDK / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef")
@@ -446,7 +453,7 @@ def test_flow_straps():
     assert straps == STRAPS
 
 
-# the output stage, against a hand calculation and a second simulation
+# Output stage
 
 @pytest.fixture(scope="module")
 def hot_stage(tmp_path_factory):

@@ -32,8 +32,6 @@ def beside_rails(template):
 
 
 def write_case(template, path, pads_everywhere=False):
-    # Two rails six sites long, and on each track beside them either an
-    # M1M2_PR (pin tracks) or a bare minimum-width wire (wire-only tracks).
     layout = klayout.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("rail_case")
@@ -41,8 +39,10 @@ def write_case(template, path, pads_everywhere=False):
     length = 6 * template["site.width"]
     half = template["rails.met1_width"] / 2
     wire = template.rules["met1_width"].value / 2
+    # Two rails six sites long
     for y in (template["rails.ground_y"], template["rails.power_y"]):
         cell.shapes(layers["met1"]).insert(klayout.DBox(0, y - half, length, y + half))
+    # Via or wire, each track
     via = via_rects()
     for track in beside_rails(template):
         x = length / 2
@@ -84,8 +84,7 @@ def rail(tmp_path, width):
     return load(path)
 
 
-# Runs the kit's KLayout deck (sky130A_mr.drc, back-end rules, one thread)
-# on rails and tracks drawn as the loader classifies them.
+# Loader against the kit deck
 
 @pytest.mark.parametrize("width, use", [(0.48, "pin"), (0.49, "wire"), (0.6, "wire")])
 def test_loader_agrees_with_the_kit_deck(tmp_path, width, use):

@@ -18,7 +18,7 @@ def test_the_case_inverter_matches_its_schematic():
         [("XMN1", "n", 130, 1, "A"), ("XMP1", "p", 200, 1, "A")]
 
 
-# refused drawings
+# Refused drawings
 
 REFUSED = {
     "inv_met2.mag": ("metal2 at (0.000, 0.500) to (1.380, 0.650) um", "no signal uses met2"),
@@ -65,7 +65,7 @@ def test_swapped_taps_are_refused():
         recognise.recognise(magfile.read(CASES / "tap_swapped.mag"), "tap", SC8)
 
 
-# design review R12
+# Design review R12
 
 def test_inv_2_fingers_merge_into_schematic_devices():
     cell = "stiltra_sc8__inv_2"

@@ -25,7 +25,7 @@ def cells():
 
 
 def test_same_source_twice_gives_identical_text(tmp_path):
-    # Two processes with different string hashes, so set order can't slip into the output
+    # Two processes with different string hashes, so that set order can't slip into the output.
     cell = "stiltra_sc16__buf_4"
     mag, source_netlist, target_netlist = sources(cell)
     texts = []
@@ -45,13 +45,13 @@ def fingers(cell, layer):
 
 
 def test_inv_4_fingers_from_the_merged_inv_2_devices(cells):
-    # design review R12: sc8 inv_2's two 1.00 um pull-ups become two 2.00 um fingers
+    # sc8 inv_2's two 1.00 um pull-ups become two 2.00 um fingers (design review R12).
     inv_4, _ = cells["stiltra_sc16__inv_4"]
     assert fingers(inv_4, "scpmoshvt") == [(30, 400), (30, 400)]
     assert fingers(inv_4, "scnmos") == [(30, 260), (30, 260)]
 
 
-# design review R13: the tap's hints on the sc16 bands
+# Tap hints (design review R13)
 
 def hints(cell, layer):
     numbers = [int(word) for word in cell.property(f"MASKHINTS_{layer}").split()]
@@ -111,6 +111,8 @@ def test_tap_nsdm_lies_under_the_p_band_and_power_rail(cells):
     assert low <= rect.y1 and rect.y2 <= high
 
 
+# Sites against the bound
+
 @pytest.mark.parametrize("cell", SC16_CELLS)
 def test_record_sites_against_the_bound(cells, cell):
     _, record = cells[cell]
@@ -120,7 +122,7 @@ def test_record_sites_against_the_bound(cells, cell):
     assert over == 0, f"{cell} is {over} sites over its bound"
 
 
-# sources with and without a schematic
+# Sources and their schematics
 
 def test_filler_without_schematic_retargets():
     out, record, _, _ = pipeline.retarget(CASES / "fill.mag", "fill_sc16", SC8, SC16, None,

@@ -16,7 +16,7 @@ def figures_of(def_name="block.def", log_name="routed.log"):
     return routed.figures(CASES / def_name, LEF, CASES / log_name)
 
 
-# placement figures
+# Placement figures
 
 def test_hand_calculation():
     # Two rows of ten 0.46 x 2.72 sites give a core of 4.60 x 5.44 um and
@@ -55,7 +55,7 @@ def test_lef_without_cells():
         routed.figures(CASES / "block.def", [CASES / "site.lef"], CASES / "routed.log")
 
 
-# router violations
+# Router violations
 
 def test_falling_counts():
     assert routed.router_violations(CASES / "routed.log") == {"first_iteration": 17, "final": 0, "iterations": 5}
@@ -78,7 +78,7 @@ def test_bad_log(case, message):
         routed.router_violations(CASES / case)
 
 
-# command
+# The command
 
 def test_command_writes_json(tmp_path):
     out = tmp_path / "figures.json"

@@ -56,7 +56,7 @@ def test_deck_readers_find_a_known_rule():
 
 
 def test_via_pad_matches_the_tech_lef():
-    # M1M2_PR's met1 in the sky130hd technology LEF against via.1a + 2 x via.4a
+    # M1M2_PR pad in the LEF
     flow = os.environ.get("FLOW_HOME")
     assert flow, "FLOW_HOME is not set, so the sky130hd technology LEF can't be read"
     lef = (Path(flow) / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef").read_text()
@@ -64,5 +64,6 @@ def test_via_pad_matches_the_tech_lef():
     rect = re.search(r"LAYER met1 ;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", block).groups()
     height = round(float(rect[3]) - float(rect[1]), 6)
     assert height == 0.26
+    # Pad from the rule table
     pad = RULE_TABLE["via_width"].value + 2 * RULE_TABLE["met1_enclosure_of_via"].value
     assert round(pad, 6) == height

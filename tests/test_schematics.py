@@ -19,14 +19,14 @@ RETARGET = template.load(ROOT / "templates" / "sc16.toml").retarget_cells()
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 
-# Cells with no outputs, by kind: a tap's wells are its rails' nets, a
-# filler carries all four supplies like the kit's fill_1
+# Ports of the cells with no outputs, by kind. A tap's wells are its rails'
+# nets, and a filler carries all four supplies like the kit's fill_1.
 RAILS_ONLY = {"tap": ["VGND", "VPWR"], "fill": SUPPLIES}
 
-# Retargeter sources that are drawn without a schematic, with the ports the
-# drawing labels. They have no device.
+# Sources drawn without a schematic
 DRAWN_ONLY = {"stiltra_sc8__fill_1": SUPPLIES}
 
+# Device count of each cell
 DEVICES = {
     "stiltra_sc8__inv_1": 2,
     "stiltra_sc8__inv_2": 2,
@@ -67,7 +67,8 @@ def kit_port_order(cell):
         inputs.update(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function))
     return sorted(inputs) + SUPPLIES + outputs
 
-# fa28 columns in layout order: gate, N diffusion nets, P diffusion nets
+# fa28 columns in layout order, each row a gate, the N diffusion nets and the
+# P diffusion nets.
 FA28_COLUMNS = """
 cn  COUT VGND COUT VPWR
 B   VGND n1   VPWR p1
@@ -85,7 +86,7 @@ A   n5   VGND p5   VPWR
 sn  VGND SUM  VPWR SUM
 """
 
-# ha columns in layout order, the same way
+# ha columns in layout order
 HA_COLUMNS = """
 cn COUT VGND VPWR COUT
 A  cn   n1   VPWR cn
@@ -97,8 +98,8 @@ sn SUM  VGND VPWR SUM
 """
 
 # fatg columns in layout order. A transmission gate column has one gate net
-# in N and another in P, so each row gives both: N gate, N nets, P gate, P
-# nets.
+# in N and another in P, so each row gives the N gate, the N nets, the P gate
+# and the P nets.
 FATG_COLUMNS = """
 cn  cb   VGND cn  cb   VPWR
 CIN VGND cn   CIN VPWR cn
@@ -121,6 +122,7 @@ def run_netlist(schematic, output):
 
 
 def read_subcircuit(path):
+    # Continuation lines joined
     lines = []
     for line in path.read_text().splitlines():
         if line.startswith("+") and lines:
@@ -129,7 +131,7 @@ def read_subcircuit(path):
             lines.append(line)
     header = next(line.split() for line in lines if line.lower().startswith(".subckt"))
     devices = {}
-    # xschem writes each kit device as a subcircuit call, XMN1 for MN1
+    # xschem writes each kit device as a subcircuit call, XMN1 for MN1.
     for line in lines:
         if line.startswith("X"):
             words = line.split()
@@ -149,6 +151,8 @@ def netlists(tmp_path_factory):
     return found
 
 
+# Ports and device counts
+
 @pytest.mark.parametrize("name", CELLS)
 def test_subcircuit_ports_and_devices(netlists, name):
     assert name in DEVICES, f"state the device count of {name} in DEVICES"
@@ -161,6 +165,8 @@ def test_subcircuit_ports_and_devices(netlists, name):
 def test_device_counts_are_for_listed_cells():
     assert sorted(set(DEVICES) - set(CELLS)) == []
 
+
+# Adders column by column
 
 def check_columns(devices, columns, output_columns):
     rows = columns.split("\n")[1:-1]
@@ -200,9 +206,11 @@ def test_fatg_widths_and_nets(netlists):
     check_columns(devices, FATG_COLUMNS, ())
 
 
-# Row cells: each device with its gate, the nets on its two diffusion ends
-# and its width. A two-finger output is one device of the whole width, as
-# LVS merges the drawn fingers.
+# Row cells
+
+# Each device with its gate, the nets on its two diffusion ends and its
+# width. A two-finger output is one device of the whole width, as LVS merges
+# the drawn fingers.
 SMALL_CELLS = {
     "stiltra_sc8__inv_1": """
 MN1 A Y VGND 0.65
@@ -272,6 +280,8 @@ def test_row_cell_devices(netlists, name):
         assert (params["nf"], params["m"]) == ("1", "1")
 
 
+# Missing schematic
+
 def test_missing_schematic_fails(tmp_path):
     output = tmp_path / "stiltra_sc8__nothing_1.spice"
     # A netlist from an earlier run must not survive a failed one.
@@ -281,11 +291,11 @@ def test_missing_schematic_fails(tmp_path):
     assert not output.exists()
 
 
-# Retargeting. The retargeter names each drawn sc16 device after its sc8
-# instance and takes its width from the sc16 instance of the same name, so an
-# sc16 schematic has its source's instances on the same nets at twice the
-# width.
+# Retargeted cells
 
+# The retargeter names each drawn sc16 device after its sc8 instance and
+# takes its width from the sc16 instance of the same name, so an sc16
+# schematic has its source's instances on the same nets at twice the width.
 def retarget_faults(target, source):
     """Each way in which the subcircuit TARGET is not SOURCE at twice the width."""
     _, target_ports, target_devices = target
@@ -337,7 +347,7 @@ def test_drawn_only_sources(source):
     # A source that gains a schematic is compared with it instead.
     assert not schematic_of(source).exists(), f"{source} has a schematic; take it off DRAWN_ONLY"
     drawing = (ROOT / "cells" / template_of(source) / f"{source}.tcl").read_text()
-    # draw::supply_ports labels VGND, VNB, VPB and VPWR in that order
+    # draw::supply_ports labels VGND, VNB, VPB and VPWR in that order.
     assert DRAWN_ONLY[source] == SUPPLIES and "draw::supply_ports 1" in drawing
     assert "draw::device" not in drawing and "draw::gate_column" not in drawing
 

@@ -22,7 +22,7 @@ def edited(tmp_path, *changes):
     return path
 
 
-# committed template
+# Committed template
 
 def test_sc8_matches_plan():
     sc8 = load(SC8)
@@ -47,7 +47,7 @@ def test_units_are_whole_grid_steps():
     assert all(isinstance(sc8.units(key), int) for key in ("row.height", "pins.y_pitch"))
 
 
-# schema
+# Template schema
 
 def test_missing_key_is_named(tmp_path):
     with pytest.raises(TemplateError, match=r"row\.tracks: missing"):
@@ -95,7 +95,7 @@ def test_missing_file(tmp_path):
         load(tmp_path / "sc8.toml")
 
 
-# kit
+# Kit and PDK_ROOT
 
 def test_unknown_kit(tmp_path):
     with pytest.raises(TemplateError, match="kit 'nokit' is not installed"):
@@ -108,7 +108,7 @@ def test_pdk_root_unset(monkeypatch):
         load(SC8)
 
 
-# bands
+# Bands and row height
 
 @pytest.mark.parametrize("old, new, message", [
     ("gap = 0.6", "gap = 0.65", r"bands\.gap = 0\.65 but the diffusion bands leave 0\.600"),

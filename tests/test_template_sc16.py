@@ -11,7 +11,7 @@ SC8 = ROOT / "templates" / "sc8.toml"
 SC16 = ROOT / "templates" / "sc16.toml"
 
 
-# committed template
+# Committed template
 
 def test_sc16_matches_plan():
     sc16 = load(SC16)
@@ -38,8 +38,8 @@ def test_sc16_bands():
     sc16 = load(SC16)
     assert sc16.n_band == [0.235, 1.765]
     assert sc16.p_band == [3.205, 5.205]
-    # by hand from the rules: 1.765 + 0.125, 3.205 - 0.125, 3.205 - 0.18,
-    # 1.765 + 0.09 and 3.205 - 0.235 + 0.1
+    # By hand from the rules, 1.765 + 0.125, 3.205 - 0.125, 3.205 - 0.18,
+    # 1.765 + 0.09 and 3.205 - 0.235 + 0.1.
     assert sc16["implant.nsdm"] == [-0.19, 1.89]
     assert sc16["implant.psdm"] == [3.08, 5.63]
     assert sc16["implant.hvtp"] == [3.025, 5.44]
@@ -52,7 +52,7 @@ def test_rule_values_come_from_the_table():
     assert sc16.rules["implant_enclosure_of_diff"].name == "n/psdm.5a"
 
 
-# schema and kit
+# Schema and kit
 
 def test_sc16_missing_key_is_named(tmp_path):
     with pytest.raises(TemplateError, match=r"pdiff\.max_finger: missing"):
@@ -82,7 +82,7 @@ def test_rules_of_another_kit(tmp_path, monkeypatch):
         load(edited(tmp_path, SC16, {"kit": '"nokit"'}))
 
 
-# rule table
+# Rule table
 
 def rules_edited(tmp_path, old, new):
     text = RULES.read_text()
@@ -113,7 +113,7 @@ def test_broken_rule_table(tmp_path, old, new, message):
         load(SC16, rules=rules_edited(tmp_path, old, new))
 
 
-# relations that must hold exactly
+# Relations that must hold exactly
 
 @pytest.mark.parametrize("source, changes, message", [
     (SC16, {"site.height": 5.445}, r"site\.height = 5\.445 differs from row\.height = 5\.44"),
@@ -133,27 +133,27 @@ def test_equality_broken(tmp_path, source, changes, message):
         load(edited(tmp_path, source, changes))
 
 
-# relations with a limit: each case just past it, and the same limit met exactly
+# Relations with a limit
 
 PAST = [
-    # diffusion inside the row
+    # Diffusion inside the row
     ({"ndiff.bottom": -0.005, "ndiff.max_finger": 1.77}, r"ndiff\.bottom = -0\.005 lies below the row"),
     ({"pdiff.top": 5.445, "pdiff.max_finger": 2.24, "implant.hvtp": "[3.025, 5.625]"},
      r"pdiff\.top = 5\.445 lies above row\.height = 5\.44"),
-    # wells and implants under the rails, half of a 0.48 rail
+    # Under half a 0.48 rail
     ({"implant.nsdm": "[-0.245, 1.89]"}, r"implant\.nsdm = \[-0\.245, 1\.89\] reaches 0\.245 um beyond the row, more than the 0\.240 um"),
     ({"implant.psdm": "[3.08, 5.685]"}, r"implant\.psdm = \[3\.08, 5\.685\] reaches 0\.245 um beyond"),
     ({"implant.hvtp": "[3.025, 5.685]"}, r"implant\.hvtp = .* reaches 0\.245 um beyond"),
     ({"nwell.top": 5.685}, r"nwell = \[3\.025, 5\.685\] reaches 0\.245 um beyond"),
-    # the nwell overhang when it is the larger
+    # Nwell overhang when larger
     ({"nwell.overhang": 0.25, "implant.nsdm": "[-0.255, 1.89]"}, r"reaches 0\.255 um beyond the row, more than the 0\.250 um"),
-    # half of a 0.60 rail
+    # Under half a 0.60 rail
     ({"rails.met1_width": 0.6, "implant.nsdm": "[-0.305, 1.89]"}, r"reaches 0\.305 um beyond the row, more than the 0\.300 um"),
-    # nwell
+    # Nwell around the bands
     ({"nwell.bottom": 3.03}, r"nwell = \[3\.03, 5\.63\] encloses the P band \[3\.205, 5\.205\] by 0\.175, less than difftap\.8 \(0\.18\)"),
     ({"nwell.top": 5.38}, r"encloses the P band \[3\.205, 5\.205\] by 0\.175, less than difftap\.8"),
     ({"nwell.bottom": 2.1}, r"nwell = \[2\.1, 5\.63\] comes within 0\.335 of the N band \(to 1\.765\), less than difftap\.9 \(0\.34\)"),
-    # source and drain implants
+    # Source and drain implants
     ({"implant.nsdm": "[-0.19, 1.885]"}, r"implant\.nsdm = .* encloses the N band \[0\.235, 1\.765\] by 0\.120, less than n/psdm\.5a \(0\.125\)"),
     ({"implant.nsdm": "[0.115, 1.89]"}, r"encloses the N band \[0\.235, 1\.765\] by 0\.120, less than n/psdm\.5a"),
     ({"implant.psdm": "[3.085, 5.63]"}, r"implant\.psdm = .* encloses the P band \[3\.205, 5\.205\] by 0\.120"),
@@ -161,10 +161,10 @@ PAST = [
     ({"implant.nsdm": "[-0.19, 3.08]"}, r"implant\.nsdm = .* comes within 0\.125 of the P band \(from 3\.205\), less than n/psdm\.7 \(0\.13\)"),
     ({"implant.psdm": "[1.89, 5.63]"}, r"implant\.psdm = .* comes within 0\.125 of the N band \(to 1\.765\), less than n/psdm\.7"),
     ({"implant.nsdm": "[-0.19, 2.405]", "implant.psdm": "[2.4, 5.63]"}, r"implant\.nsdm = \[-0\.19, 2\.405\] overlaps implant\.psdm"),
-    # threshold implant
+    # Threshold implant
     ({"implant.hvtp": "[3.03, 5.44]"}, r"implant\.hvtp = .* encloses the P band \[3\.205, 5\.205\] by 0\.175, less than hvtp\.3 \(0\.18\)"),
     ({"implant.hvtp": "[3.025, 5.38]"}, r"implant\.hvtp = .* by 0\.175, less than hvtp\.3"),
-    # nitride: gate spacing, then room for a poly contact at each end of the gap
+    # Nitride spacing and contact room
     ({"implant.npc": "[1.85, 3.07]"}, r"implant\.npc = .* comes within 0\.085 of the N band \(to 1\.765\), less than npc\.4 \(0\.09\)"),
     ({"implant.npc": "[1.855, 3.12]"}, r"implant\.npc = .* comes within 0\.085 of the P band \(from 3\.205\), less than npc\.4"),
     ({"implant.npc": "[1.855, 2.22]"}, r"implant\.npc = \[1\.855, 2\.22\] leaves 0\.165 um for a poly contact .* less than licon\.1 \(0\.17\)"),
@@ -173,6 +173,7 @@ PAST = [
     ({"implant.psdm": "[2.23, 5.63]"}, r"leaves 0\.165 um for a poly contact .* 0\.110 to implant\.psdm = \[2\.23, 5\.63\]"),
 ]
 
+# The same limits met exactly, in the order of PAST.
 AT = [
     {"ndiff.bottom": 0.0, "ndiff.max_finger": 1.765},
     {"pdiff.top": 5.44, "pdiff.max_finger": 2.235, "implant.hvtp": "[3.025, 5.62]"},
@@ -219,7 +220,7 @@ def test_past_and_at_cases_pair_up():
 
 
 def test_psdm_at_its_implant_spacing_stops_at_the_poly_contacts(tmp_path):
-    # n/psdm.7 passes at 1.895, and the poly contact rule is what refuses it
+    # n/psdm.7 passes at 1.895, and the poly contact rule is what refuses it.
     with pytest.raises(TemplateError, match=r"implant\.npc = .* leaves 0\.000 um for a poly contact"):
         load(edited(tmp_path, SC16, {"implant.psdm": "[1.895, 5.63]"}))
 
@@ -235,7 +236,7 @@ def test_sc8_npc_holds_exactly_one_contact(tmp_path):
         load(edited(tmp_path, SC8, {"implant.npc": "[0.975, 1.34]"}))
 
 
-# met1 tracks beside the rails (design review R3)
+# Rail-side tracks (design review R3)
 
 def uses(template):
     return {track.y: track.use for track in template.met1_tracks()}
@@ -262,8 +263,8 @@ def test_first_track_beside_the_rail(tmp_path, source, width, wire_only):
 
 
 def test_wide_rail_by_hand(tmp_path):
-    # 0.60 rail: pad bottom 0.51 - 0.13 = 0.38, rail top 0.30, so 0.08 < 0.14,
-    # while a bare 0.14 wire keeps 0.44 - 0.30 = 0.14
+    # Beside a 0.60 rail the pad bottom is at 0.51 - 0.13 = 0.38 and the rail top at 0.30,
+    # so 0.08 < 0.14, while a bare 0.14 wire keeps 0.44 - 0.30 = 0.14.
     sc16 = load(edited(tmp_path, SC16, {"rails.met1_width": 0.6}))
     wire = sc16.wire_only_tracks()
     assert [(track.y, track.pad_clearance) for track in wire] == [(0.51, 0.08), (4.93, 0.08)]
@@ -271,6 +272,6 @@ def test_wide_rail_by_hand(tmp_path):
 
 
 def test_rail_over_the_first_track(tmp_path):
-    # 0.88 rail: top 0.44 touches a wire on 0.51 (0.44 to 0.58), so the next track is the first
+    # The top of a 0.88 rail at 0.44 touches a wire on 0.51 (0.44 to 0.58), so the next track is the first.
     tracks = uses(load(edited(tmp_path, SC16, {"rails.met1_width": 0.88})))
     assert (tracks[0.51], tracks[0.85], tracks[4.59], tracks[4.93]) == ("none", "pin", "pin", "none")

@@ -59,7 +59,7 @@ def simulate(tmp_path, cell, ports, functions):
     return table
 
 
-# subckt ports
+# Subcircuit ports
 
 def test_ports_follow_continuation_lines():
     assert subckt_ports(NETLIST, ADDER) == ADDER_PORTS
@@ -71,7 +71,7 @@ def test_missing_subckt():
         subckt_ports(NETLIST, "stiltra_case__nand2")
 
 
-# function translation
+# Function translation
 
 @pytest.mark.parametrize("function, expected", [
     ("!A", "~A"),
@@ -111,7 +111,7 @@ def test_translation_refuses(function, message):
         to_verilog(function, INPUTS)
 
 
-# models
+# Generated models
 
 def test_model_compiles(tmp_path):
     source = tmp_path / f"{ADDER}.v"
@@ -172,7 +172,7 @@ def test_function_not_text():
         model(ADDER, ADDER_PORTS, {"SUM": 1})
 
 
-# function table
+# Function table
 
 def test_load_functions():
     assert load_functions(FUNCTIONS, "stiltra_case__inv") == {"Y": "!A"}

@@ -17,7 +17,6 @@ TEMPLATE = ROOT / "templates" / "sc16.toml"
 REPORT = ROOT / "doc" / "results" / "widths.md"
 PENDING = ROOT / "signoff" / "pending"
 BENCH = ROOT / "bench" / "retarget_times.py"
-# The pending row that stands for widths.md until the retargeter has run
 
 
 def kit_lef():
@@ -263,7 +262,7 @@ def test_committed_pending_rows_match_the_committed_widths():
     assert widths.pending_problems(widths.read_report(REPORT), widths.pending_rows(PENDING)) == []
 
 
-# The retarget benchmark, on a project of two stand-in cells
+# Retarget benchmark on stand-ins
 def project(tmp_path, config=None):
     folder = tmp_path / "project"
     shutil.copytree(CASES / "project", folder)
@@ -287,6 +286,7 @@ def test_benchmark_times_cells_and_faults(tmp_path):
     folder = project(tmp_path)
     run = bench(folder)
     assert run.returncode == 0, run.stderr
+    # The times file
     times = json.loads((folder / "build" / "retarget" / "times.json").read_text())
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True,
                             text=True).stdout.strip()
@@ -296,18 +296,18 @@ def test_benchmark_times_cells_and_faults(tmp_path):
     assert [fault["name"] for fault in times["faults"]] == ["planted_tool", "included_tool"]
     assert all(seconds >= 0 for seconds in times["cells"].values())
 
-    # The patch reached the copy alone, and make rebuilt only the cell it touched
+    # Patch in the copy alone
     copy = folder / "build" / "bench" / "retarget" / "planted_tool"
     assert "planted" in (copy / "build" / "mag" / "sc16" / "stiltra_sc16__inv_4.mag").read_text()
     assert "planted" not in (folder / "build" / "mag" / "sc16" / "stiltra_sc16__inv_4.mag").read_text()
     assert "planted" not in (folder / "tool.sh").read_text()
-    # The fault's build in the copy ran no step but the one that the patch touched
+    # Only the touched step ran
     assert (copy / "build" / "source.count").read_text() == (folder / "build" / "source.count").read_text()
     assert (copy / ".venv").is_symlink() and (copy / ".venv").resolve() == (folder / ".venv").resolve()
     assert (copy / "build" / "source" / "stiltra_sc16__inv_4.txt").stat().st_mtime_ns == \
         (folder / "build" / "source" / "stiltra_sc16__inv_4.txt").stat().st_mtime_ns
 
-    # The cells were rebuilt one at a time in the checkout, after one build of their inputs
+    # Each input built once
     assert (folder / "build" / "source.count").read_text().split() == ["stiltra_sc16__inv_2", "stiltra_sc16__inv_4"]
 
 

@@ -8,7 +8,7 @@ def edited(tmp_path, source, changes):
     lines = []
     continued = False
     for line in source.read_text().splitlines():
-        # Lines that carry on an array of a replaced key
+        # Rest of a replaced array
         if continued:
             continued = "]" not in line
             continue
