@@ -1,7 +1,9 @@
-PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 
 # Kit set-up
+ifeq ($(origin PDK_ROOT),undefined)
+$(error PDK_ROOT is not set: set it to the folder that holds $(PDK), for example make PDK_ROOT=/opt/pdk)
+endif
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is empty: set it to the folder that holds $(PDK), for example make PDK_ROOT=/opt/pdk)
 endif
@@ -14,16 +16,15 @@ HD_TECH_LEF = $(HD_PLATFORM)/lef/sky130_fd_sc_hd.tlef
 HD_CELL_LEF = $(HD_PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
 HD_GDS = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
-# xschem and Magic fail in odd ways with an empty or unset HOME, so every
-# tool call gets a folder of its own under build/.
+# Every tool call gets a HOME of its own under build/, because xschem and
+# Magic fail in odd ways with an empty or unset one.
 export HOME := $(CURDIR)/build/home
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT PDK FLOW_HOME
 
 # Cell lists
-# Each template's cells are listed once, in [library] cells of its sign-off
-# configuration. Make reads them with the system Python, because the
-# project's .venv may not exist yet when this file is parsed.
+# Make reads them with the system Python, because .venv may not exist yet
+# when this file is parsed.
 TEMPLATES := sc8 sc16
 $(foreach template,$(TEMPLATES),\
   $(eval CELLS_$(template) := $(shell python3 -m stiltra cells signoff/$(template).toml || echo FAILED)))
@@ -34,25 +35,26 @@ $(foreach template,$(TEMPLATES),\
 # Views of every listed cell
 views_of = $(foreach template,$(TEMPLATES),$(CELLS_$(template):%=build/$(1)/$(template)/%.$(2)))
 MAG := $(call views_of,mag,mag)
-
-# Retargeter sources off the cell list. They are drawn like the listed cells
-# but have no schematic, LEF or model, and the sign-off does not judge them.
-# The sc8 filler would equal the kit's fill_1 in every layer that 'original'
-# compares, so sc8 rows take the kit's fillers (README, The sc8 filler).
-SOURCES_sc8 := stiltra_sc8__fill_1
-SOURCE_MAG := $(foreach template,$(TEMPLATES),$(SOURCES_$(template):%=build/mag/$(template)/%.mag))
 SCHEMATIC := $(call views_of,schematic,spice)
 LEF := $(call views_of,lef,lef)
 VERILOG := $(call views_of,verilog,v)
 
+# Retargeter sources off the cell list
+# They are drawn but have no schematic, LEF or model, and the sign-off does
+# not judge them. The sc8 filler would equal the kit's fill_1 in every layer
+# that 'original' compares, so sc8 rows take the kit's fillers (README, The
+# sc8 filler).
+SOURCES_sc8 := stiltra_sc8__fill_1
+SOURCE_MAG := $(foreach template,$(TEMPLATES),$(SOURCES_$(template):%=build/mag/$(template)/%.mag))
+
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC) </dev/null
-# Every module of the package, subpackages included, so that a fault patch
-# to any of them remakes the cell it targets (design review R20)
+# Every module, subpackages included, so that a fault patch to any of them
+# remakes the cell it targets (design review R20)
 STILTRA := $(sort $(shell find stiltra -name '*.py'))
 
-# Python packages live in a virtual environment of the checkout. The copy of
-# requirements.txt inside it marks the install, because .venv/bin/python is a
-# link whose time is the system Python's.
+# Python packages
+# The copy of requirements.txt in .venv marks the install, because
+# .venv/bin/python is a link that carries the system Python's time.
 PYTHON := .venv/bin/python
 VENV := .venv/requirements.txt
 
@@ -60,10 +62,10 @@ VENV := .venv/requirements.txt
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-# sc16 site and routing tracks, written from the template
+# sc16 site and tracks
 SC16_PLATFORM := build/lef/sc16/stiltra16_site.lef build/flow/sc16/tracks.tcl
 
-# The sc8 block's netlist, which is also a committed view
+# sc8 block netlist, also a committed view
 BLOCK_NETLIST_sc8 := build/verilog/blocks/stiltra_sc8_block.v
 
 all: cells $(SOURCE_MAG) $(LEF) $(VERILOG) $(SC16_PLATFORM) block-sc8
@@ -81,7 +83,7 @@ $(VENV): requirements.txt
 build/template/%.tcl: templates/%.toml rules/sky130.toml $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra template-tcl $< -o $@
 
-# Draw. The stem is TEMPLATE/CELL, and $(*D) is the template.
+# Drawing of TEMPLATE/CELL
 build/mag/%.mag: cells/%.tcl cells/draw.tcl cells/magic_draw.tcl build/template/$$(*D).tcl $(MAGICRC)
 	@mkdir -p $(@D) $(HOME)
 	rm -f $@
@@ -89,15 +91,20 @@ build/mag/%.mag: cells/%.tcl cells/draw.tcl cells/magic_draw.tcl build/template/
 		|| { tail -20 build/mag/$*.draw.log; exit 1; }
 	@test -s $@ || { echo "draw: Magic wrote no $@"; exit 1; }
 
-# Retarget. templates/sc16.toml names each sc16 cell's sc8 source, and the
-# rule reads exactly the source layout, both schematic netlists (a source with
-# no device has none), both templates and the rule table (design review R5).
-$(foreach pair,$(shell python3 -m stiltra retarget-sources templates/sc16.toml | tr ' ' ':' || echo FAILED),\
-  $(if $(filter FAILED,$(pair)),$(error the sources of templates/sc16.toml can't be read; the line above says why),\
-  $(eval SOURCE_OF_$(word 1,$(subst :, ,$(pair))) := $(word 2,$(subst :, ,$(pair))))))
+# Sources of the sc16 cells
+# The cell list and [retarget.cells] of the template must name the same cells.
+RETARGET_PAIRS := $(shell python3 -m stiltra retarget-sources signoff/sc16.toml --template templates/sc16.toml \
+	|| echo FAILED)
+ifneq ($(filter FAILED,$(RETARGET_PAIRS)),)
+$(error the sc16 cells of signoff/sc16.toml can't be paired with their sources in templates/sc16.toml; the lines above say why)
+endif
+$(foreach pair,$(RETARGET_PAIRS),$(eval SOURCE_OF_$(word 1,$(subst :, ,$(pair))) := $(word 2,$(subst :, ,$(pair)))))
 source_netlist = $(if $(filter $(SOURCE_OF_$(1)),$(SOURCES_sc8)),,build/schematic/sc8/$(SOURCE_OF_$(1)).spice)
 RETARGETED := $(CELLS_sc16:%=build/mag/sc16/%.mag)
 
+# Retargeting
+# The rule reads exactly the source layout, both netlists, both templates and
+# the rule table (design review R5). A source with no device has no netlist.
 $(RETARGETED): build/mag/sc16/%.mag: build/mag/sc8/$$(SOURCE_OF_$$*).mag $$(call source_netlist,$$*) \
 		build/schematic/sc16/%.spice templates/sc8.toml templates/sc16.toml rules/sky130.toml $(STILTRA) \
 		$(MAGICRC) | $(VENV)
@@ -112,7 +119,7 @@ retarget: $(RETARGETED)
 build/schematic/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh $(XSCHEMRC)
 	schematics/netlist.sh $< $@
 
-# Abstract, with a first line that names its generator
+# Abstract, headed by its generator
 build/lef/%.lef: build/mag/%.mag cells/magic_lef.tcl $(MAGICRC)
 	@mkdir -p $(@D) $(HOME)
 	MAG_FILE=$< OUT=$@.raw $(MAGIC) cells/magic_lef.tcl > $@.log 2>&1 || { tail -20 $@.log; exit 1; }
@@ -124,27 +131,27 @@ build/verilog/%.v: cells/$$(*D)/functions.toml signoff/$$(*D).toml build/schemat
 	$(PYTHON) -m stiltra verilog $(*F) --functions cells/$(*D)/functions.toml --library signoff/$(*D).toml \
 		--netlist build/schematic/$*.spice -o $@
 
-# Site and tracks. The tracks take every layer's pitch from the sky130hd platform.
+# Site, and tracks on sky130hd's pitches
 build/lef/sc16/stiltra16_site.lef: templates/sc16.toml rules/sky130.toml $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra site-lef $< -o $@
 
 build/flow/sc16/tracks.tcl: templates/sc16.toml rules/sky130.toml $(HD_TRACKS) $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra tracks $< --platform-tracks $(HD_TRACKS) -o $@
 
-# The routed sc8 block: the netlist and the flow's cell file from the cell
-# list, then OpenROAD from netlist to routed DEF and ODB, Magic for the GDS,
-# and the figures of doc/results/blocks.md.
+# Routed sc8 block
 BLOCK_sc8 := build/blocks/sc8
 
-# OpenROAD's threads: the job count of make -jN, at most the core count
+# OpenROAD threads from make -jN, at most the cores
 CORES := $(shell nproc)
 JOBS := $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
 THREADS := $(shell echo $$(( $(or $(JOBS),$(CORES)) < $(CORES) ? $(or $(JOBS),$(CORES)) : $(CORES) )))
 block-sc8: $(BLOCK_sc8)/final.gds $(BLOCK_sc8)/figures.json
 
+# Netlist and cell file from the cell list
 $(BLOCK_NETLIST_sc8) $(BLOCK_sc8)/cells.tcl &: signoff/sc8.toml $(CELLS_sc8:%=build/lef/sc8/%.lef) $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra block signoff/sc8.toml -o $(BLOCK_NETLIST_sc8) --flow-tcl $(BLOCK_sc8)/cells.tcl
 
+# Place and route
 $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb $(BLOCK_sc8)/flow.log &: flow/sc8/block.tcl $(BLOCK_NETLIST_sc8) \
 		$(BLOCK_sc8)/cells.tcl $(CELLS_sc8:%=build/lef/sc8/%.lef) $(HD_TECH_LEF) $(HD_CELL_LEF) $(HD_TRACKS) $(HD_PDN)
 	@mkdir -p $(BLOCK_sc8)
@@ -156,6 +163,7 @@ $(BLOCK_sc8)/final.def $(BLOCK_sc8)/final.odb $(BLOCK_sc8)/flow.log &: flow/sc8/
 	@test -s $(BLOCK_sc8)/final.def && test -s $(BLOCK_sc8)/final.odb \
 		|| { echo "block-sc8: OpenROAD wrote no final.def or final.odb; see $(BLOCK_sc8)/flow.log"; exit 1; }
 
+# Block GDS
 $(BLOCK_sc8)/final.gds: flow/sc8/block_gds.tcl $(BLOCK_sc8)/final.def $(BLOCK_sc8)/cells.tcl \
 		$(CELLS_sc8:%=build/mag/sc8/%.mag) $(HD_TECH_LEF) $(HD_GDS) $(MAGICRC)
 	@mkdir -p $(HOME)
@@ -164,13 +172,22 @@ $(BLOCK_sc8)/final.gds: flow/sc8/block_gds.tcl $(BLOCK_sc8)/final.def $(BLOCK_sc
 		$(MAGIC) flow/sc8/block_gds.tcl > $(BLOCK_sc8)/gds.log 2>&1 || { tail -20 $(BLOCK_sc8)/gds.log; exit 1; }
 	@test -s $@ || { echo "block-sc8: Magic wrote no $@; see $(BLOCK_sc8)/gds.log"; exit 1; }
 
+# Figures of doc/results/blocks.md
 $(BLOCK_sc8)/figures.json: $(BLOCK_sc8)/final.def $(BLOCK_sc8)/flow.log $(HD_TECH_LEF) $(HD_CELL_LEF) \
 		$(CELLS_sc8:%=build/lef/sc8/%.lef) $(STILTRA) | $(VENV)
 	$(PYTHON) -m stiltra block-figures --def $(BLOCK_sc8)/final.def --log $(BLOCK_sc8)/flow.log \
 		--lef $(HD_TECH_LEF) $(HD_CELL_LEF) $(CELLS_sc8:%=build/lef/sc8/%.lef) -o $@
 
-# Sources that no rule makes. Each of these stops the build with the file it
-# missed and what to do, instead of Make's bare "No rule to make target".
+# Files that no rule makes
+# Each stops the build with the file it missed and what to do, instead of
+# Make's bare "No rule to make target". A missing cell file names the nearest
+# listed or present cell of its template too, for a typo in the list.
+nearest_cell = $(shell python3 -m stiltra nearest $(1) $(filter-out $(1),$(2)))
+typo_hint = $(foreach near,$(call nearest_cell,$(1),$(2)),. If the name is a typo, the nearest $(strip $(3)) is $(near).)
+schematic_hint = $(call typo_hint,$(*F),$(CELLS_$(*D)) $(basename $(notdir $(wildcard schematics/$(*D)/*.sch))),\
+	listed cell or schematic)
+drawing_hint = $(call typo_hint,$(*F),$(CELLS_$(*D)) $(basename $(notdir $(wildcard cells/$(*D)/*.tcl))),\
+	listed or drawn cell)
 $(MAGICRC) $(XSCHEMRC):
 	@echo "make: the kit set-up file $@ is missing; PDK_ROOT ($(PDK_ROOT)) must hold $(PDK) with its libs.tech" >&2; exit 1
 $(HD_TRACKS) $(HD_PDN) $(HD_TECH_LEF) $(HD_CELL_LEF):
@@ -178,13 +195,13 @@ $(HD_TRACKS) $(HD_PDN) $(HD_TECH_LEF) $(HD_CELL_LEF):
 $(HD_GDS):
 	@echo "make: the kit's cell layout $@ is missing; PDK_ROOT ($(PDK_ROOT)) must hold $(PDK) with sky130_fd_sc_hd in libs.ref" >&2; exit 1
 schematics/%.sch schematics/%.sym:
-	@echo "make: $@ is missing; every listed cell needs its xschem schematic and symbol (README, Adding a cell)" >&2; exit 1
+	@echo "make: $@ is missing; every listed cell needs its xschem schematic and symbol (README, Adding a cell)$(schematic_hint)" >&2; exit 1
 cells/%.tcl:
-	@echo "make: $@ is missing; every listed cell of a drawn template needs its drawing script (README, Adding a cell)" >&2; exit 1
+	@echo "make: $@ is missing; every listed cell of a drawn template needs its drawing script (README, Adding a cell)$(drawing_hint)" >&2; exit 1
 cells/%/functions.toml:
 	@echo "make: $@ is missing; it holds the output functions of the template's cells" >&2; exit 1
 
-# Committed views, copied from build/ for a commit
+# Committed views
 views: $(LEF) $(VERILOG) $(SC16_PLATFORM) $(BLOCK_NETLIST_sc8)
 	@for file in $^; do \
 		committed=$${file#build/}; mkdir -p $$(dirname $$committed); cp $$file $$committed; \
@@ -205,7 +222,7 @@ doc/results/rail.md: bench/rail.py bench/rail.toml bench/rail_stage.sp templates
 		--models $(RAIL_MODELS) --resistors $(RAIL_RESISTORS) --techlef $(RAIL_TECHLEF) --pdn $(RAIL_PDN) \
 		--out build/rail --report $@
 
-# On-track via sites of every signal pin, from the committed LEF views
+# Pin access of the committed LEF
 COMMITTED_LEF = $(patsubst build/%,%,$(LEF))
 
 .PHONY: pin-access
@@ -222,15 +239,14 @@ signoff: all
 
 test: pytest signoff
 
-# Extracted netlists for our own benches, by the sign-off's own match.
-# The template is the second word of the cell's name.
+# Extracted netlists for our benches
 template_of = $(word 2,$(subst _, ,$(1)))
 build/extracted/%.spice: build/mag/$$(call template_of,$$*)/%.mag build/schematic/$$(call template_of,$$*)/%.spice \
 		signoff/$$(call template_of,$$*).toml
 	signoff extract signoff/$(call template_of,$*).toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
-# Carry chain of fatg_1 against its stages alone (second review case 1)
+# fatg_1 carry chain (second review case 1)
 CHAIN_NETLIST := build/extracted/stiltra_sc8__fatg_1.spice
 CHAIN_CELL := stiltra_sc8__fatg_1
 CHAIN_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
@@ -246,8 +262,8 @@ clean:
 	rm -rf build
 
 # Widths and retarget times
-# widths.md reads each sc16 cell's record, build/retarget/CELL.json, which the
-# retarget rule writes with the cell's .mag; times.json is read when it exists.
+# widths.md reads build/retarget/CELL.json, which the retarget rule writes
+# along with each sc16 .mag, so the rule depends on the .mag files.
 RETARGET_TIMES := build/retarget/times.json
 
 .PHONY: widths retarget-times

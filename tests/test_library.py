@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from stiltra.library import LibraryError, cells
+from stiltra.library import LibraryError, cells, nearest, retarget_sources
+from stiltra.template import TemplateError
 from stiltra.views.verilog import ModelError, load_functions
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,6 +63,92 @@ def test_cells_command_fails_on_garbled_list(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0 and run.stdout == ""
     assert "not readable as TOML" in run.stderr
+
+
+# typo hints
+
+@pytest.mark.parametrize("name, candidates, found", [
+    ("stiltra_sc8__ivn_2", ["stiltra_sc8__inv_1", "stiltra_sc8__inv_2"], "stiltra_sc8__inv_2"),
+    # At the least likeness, 0.75, and just under it, 0.67
+    ("stiltra_sc8__ha_2", ["stiltra_sc8__ha_1"], "stiltra_sc8__ha_1"),
+    ("stiltra_sc8__fa14_1", ["stiltra_sc8__fa28_1"], None),
+    # The nearer of two, in either order (0.91 and 0.83)
+    ("stiltra_sc8__bufx_2", ["stiltra_sc8__buf_2", "stiltra_sc8__bufx_4"], "stiltra_sc8__buf_2"),
+    ("stiltra_sc8__bufx_2", ["stiltra_sc8__bufx_4", "stiltra_sc8__buf_2"], "stiltra_sc8__buf_2"),
+    # Never the name itself, nor a cell of another template
+    ("stiltra_sc8__inv_2", ["stiltra_sc8__inv_2", "stiltra_sc16__inv_2"], None),
+    ("stiltra_sc8__mux4_1", [], None),
+])
+def test_nearest(name, candidates, found):
+    assert nearest(name, candidates) == found
+
+
+def test_nearest_command():
+    run = subprocess.run([sys.executable, "-m", "stiltra", "nearest", "stiltra_sc8__ivn_2", "stiltra_sc8__inv_2",
+                          "stiltra_sc8__buf_2"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == "stiltra_sc8__inv_2\n"
+
+
+# the list and the retarget rows
+
+def sc16_pair(tmp_path, listed_from, listed_to, rows_from="", rows_to=""):
+    """signoff/sc16.toml and templates/sc16.toml with one change to each."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "templates").mkdir()
+    config = tmp_path / "signoff" / "sc16.toml"
+    target = tmp_path / "templates" / "sc16.toml"
+    config.write_text((ROOT / "signoff" / "sc16.toml").read_text().replace(listed_from, listed_to))
+    target.write_text((ROOT / "templates" / "sc16.toml").read_text().replace(rows_from, rows_to))
+    return config, target
+
+
+def test_committed_retarget_sources():
+    pairs = retarget_sources(ROOT / "signoff" / "sc16.toml", ROOT / "templates" / "sc16.toml")
+    assert list(pairs) == cells(ROOT / "signoff" / "sc16.toml")
+    assert pairs["stiltra_sc16__inv_4"] == "stiltra_sc8__inv_2"
+
+
+def test_listed_cell_without_a_row(tmp_path):
+    config, target = sc16_pair(tmp_path, '"stiltra_sc16__tie_2"', '"stiltra_sc16__tie_2", "stiltra_sc16__mux4_1"')
+    with pytest.raises(LibraryError) as refused:
+        retarget_sources(config, target)
+    assert str(refused.value) == (f"stiltra_sc16__mux4_1 is on the cell list of {config} but has no row in "
+                                  f"[retarget.cells] of {target}.")
+
+
+def test_row_without_a_listed_cell(tmp_path):
+    config, target = sc16_pair(tmp_path, '"stiltra_sc16__tie_2", ', "")
+    with pytest.raises(LibraryError) as refused:
+        retarget_sources(config, target)
+    assert str(refused.value) == (f"stiltra_sc16__tie_2 has a row in [retarget.cells] of {target} but is not on "
+                                  f"the cell list of {config}.")
+
+
+def test_retarget_sources_need_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
+    with pytest.raises(TemplateError, match="kit 'sky130A' is not installed under PDK_ROOT"):
+        retarget_sources(ROOT / "signoff" / "sc16.toml", ROOT / "templates" / "sc16.toml")
+
+
+def test_retarget_sources_command_names_both(tmp_path):
+    config, target = sc16_pair(tmp_path, '"stiltra_sc16__inv_4"', '"stiltra_sc16__inv_5"')
+    run = subprocess.run([sys.executable, "-m", "stiltra", "retarget-sources", str(config), "--template",
+                          str(target)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1 and run.stdout == ""
+    assert run.stderr.splitlines() == [
+        f"stiltra: stiltra_sc16__inv_5 is on the cell list of {config} but has no row in [retarget.cells] of "
+        f"{target}. If the name is a typo, the nearest row is stiltra_sc16__inv_4.",
+        f"stiltra: stiltra_sc16__inv_4 has a row in [retarget.cells] of {target} but is not on the cell list of "
+        f"{config}. If the name is a typo, the nearest listed cell is stiltra_sc16__inv_5.",
+    ]
+
+
+def test_retarget_sources_command_pairs():
+    run = subprocess.run([sys.executable, "-m", "stiltra", "retarget-sources", "signoff/sc16.toml", "--template",
+                          "templates/sc16.toml"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "stiltra_sc16__inv_2:stiltra_sc8__inv_1" in run.stdout.split()
 
 
 # the list binds the function table

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -146,3 +147,41 @@ def test_case_inverter_doubles():
     assert fingers(out, "scpmoshvt") == [(30, 400)]
     assert fingers(out, "scnmos") == [(30, 260)]
     assert record["sites"] == record["bound"]["sites"] == 3
+
+
+# A hand run whose source has no row, or two
+
+def hand_run(tmp_path, source, extra_row=""):
+    """The retarget command in a copy of the templates, as the README runs it."""
+    for folder in ("stiltra", "templates", "rules"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    if extra_row:
+        with open(tmp_path / "templates" / "sc16.toml", "a") as template:
+            template.write(extra_row + "\n")
+    return subprocess.run([sys.executable, "-m", "stiltra", "retarget", f"build/mag/sc8/{source}.mag",
+                           "--template", "templates/sc16.toml", "--out", "build/mag/sc16/",
+                           "--target-schematic", "build/schematic/sc16/none.spice", "--no-drc"],
+                          cwd=tmp_path, capture_output=True, text=True)
+
+
+def test_source_without_a_row_says_what_to_add(tmp_path):
+    run = hand_run(tmp_path, "stiltra_sc8__ha_1")
+    assert run.returncode == 1
+    assert run.stderr == (
+        "stiltra: build/mag/sc8/stiltra_sc8__ha_1.mag: templates/sc16.toml names no target cell for "
+        'stiltra_sc8__ha_1. Add a row with source = "stiltra_sc8__ha_1" to its [retarget.cells], in the form of '
+        'stiltra_sc16__inv_2 = { source = "stiltra_sc8__inv_1", kit = "sky130_fd_sc_hd__inv_2" }\n')
+    assert not (tmp_path / "build").exists()
+
+
+def test_source_with_two_rows_says_what_to_remove(tmp_path):
+    run = hand_run(tmp_path, "stiltra_sc8__inv_1",
+                   'stiltra_sc16__inv_3 = { source = "stiltra_sc8__inv_1", kit = "sky130_fd_sc_hd__inv_2" }')
+    assert run.returncode == 1
+    assert run.stderr == (
+        "stiltra: build/mag/sc8/stiltra_sc8__inv_1.mag: templates/sc16.toml names 2 target cells for "
+        "stiltra_sc8__inv_1, stiltra_sc16__inv_2, stiltra_sc16__inv_3. Keep one of their rows in [retarget.cells] "
+        "and remove the others, because the retargeter finds the target by its source: "
+        'stiltra_sc16__inv_2 = { source = "stiltra_sc8__inv_1", kit = "sky130_fd_sc_hd__inv_2" }; '
+        'stiltra_sc16__inv_3 = { source = "stiltra_sc8__inv_1", kit = "sky130_fd_sc_hd__inv_2" }\n')
+    assert not (tmp_path / "build").exists()

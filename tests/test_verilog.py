@@ -186,3 +186,16 @@ def test_load_functions():
 def test_load_functions_refuses(path, cell, message):
     with pytest.raises(ModelError, match=message):
         load_functions(path, cell)
+
+
+def test_missing_entry_shows_one():
+    with pytest.raises(ModelError) as refused:
+        load_functions(FUNCTIONS, "stiltra_case__nand2")
+    assert str(refused.value).endswith(
+        'Add a section [stiltra_case__nand2] with a line for each output in Liberty\'s syntax, such as '
+        'Y = "!A" for an inverter, or leave it empty for a cell without outputs, like a tap\'s.')
+
+
+def test_missing_entry_shows_the_tables_empty_section():
+    with pytest.raises(ModelError, match=r"like \[stiltra_sc8__tap_1\]\.$"):
+        load_functions(ROOT / "cells" / "sc8" / "functions.toml", "stiltra_sc8__nand2_1")

@@ -361,9 +361,21 @@ def main(args):
     try:
         target_template = template.load(args.template)
         source_template = template.load(Path(args.template).with_name(f"{target_template.source_template}.toml"))
-        wanted = [cell for cell, entry in target_template.retarget_cells().items() if entry["source"] == source.stem]
-        if len(wanted) != 1:
-            raise RetargetError(f"{args.template} names {len(wanted)} target cells for {source.stem}, not one")
+        rows = target_template.retarget_cells()
+        wanted = [cell for cell, entry in rows.items() if entry["source"] == source.stem]
+
+        def row(cell):
+            values = ", ".join(f'{key} = "{value}"' for key, value in rows[cell].items())
+            return f"{cell} = {{ {values} }}"
+        if not wanted:
+            raise RetargetError(f"{args.template} names no target cell for {source.stem}. Add a row with "
+                                f"source = \"{source.stem}\" to its [retarget.cells], in the form of "
+                                f"{row(next(iter(rows)))}")
+        if len(wanted) > 1:
+            raise RetargetError(f"{args.template} names {len(wanted)} target cells for {source.stem}, "
+                                f"{', '.join(wanted)}. Keep one of their rows in [retarget.cells] and remove "
+                                f"the others, because the retargeter finds the target by its source: "
+                                + "; ".join(row(cell) for cell in wanted))
         cell = wanted[0]
         out, record, _, _ = retarget(source, cell, source_template, target_template,
                                      args.source_schematic, args.target_schematic)
