@@ -88,19 +88,19 @@ def test_nearest_command():
                           "stiltra_sc8__buf_2"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert run.stdout == "stiltra_sc8__inv_2\n"
+    alone = subprocess.run([sys.executable, "-m", "stiltra", "nearest", "stiltra_sc8__mux4_1"], cwd=ROOT,
+                           capture_output=True, text=True)
+    assert alone.returncode == 0 and alone.stdout == ""
 
 
 # the list and the retarget rows
 
-def sc16_pair(tmp_path, listed_from, listed_to, rows_from="", rows_to=""):
-    """signoff/sc16.toml and templates/sc16.toml with one change to each."""
+def sc16_pair(tmp_path, listed, changed):
+    """signoff/sc16.toml with one change to its list, and templates/sc16.toml as committed."""
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "templates").mkdir()
     config = tmp_path / "signoff" / "sc16.toml"
-    target = tmp_path / "templates" / "sc16.toml"
-    config.write_text((ROOT / "signoff" / "sc16.toml").read_text().replace(listed_from, listed_to))
-    target.write_text((ROOT / "templates" / "sc16.toml").read_text().replace(rows_from, rows_to))
-    return config, target
+    config.write_text((ROOT / "signoff" / "sc16.toml").read_text().replace(listed, changed))
+    return config, ROOT / "templates" / "sc16.toml"
 
 
 def test_committed_retarget_sources():
@@ -109,20 +109,22 @@ def test_committed_retarget_sources():
     assert pairs["stiltra_sc16__inv_4"] == "stiltra_sc8__inv_2"
 
 
-def test_listed_cell_without_a_row(tmp_path):
-    config, target = sc16_pair(tmp_path, '"stiltra_sc16__tie_2"', '"stiltra_sc16__tie_2", "stiltra_sc16__mux4_1"')
+@pytest.mark.parametrize("listed, changed, message", [
+    ('"stiltra_sc16__tie_2"', '"stiltra_sc16__tie_2", "stiltra_sc16__mux4_1"',
+     "stiltra_sc16__mux4_1 is on the cell list of {config} but has no row in [retarget.cells] of {target}."),
+    ('"stiltra_sc16__tie_2", ', "",
+     "stiltra_sc16__tie_2 has a row in [retarget.cells] of {target} but is not on the cell list of {config}."),
+])
+def test_list_and_rows_differ(tmp_path, listed, changed, message):
+    config, target = sc16_pair(tmp_path, listed, changed)
     with pytest.raises(LibraryError) as refused:
         retarget_sources(config, target)
-    assert str(refused.value) == (f"stiltra_sc16__mux4_1 is on the cell list of {config} but has no row in "
-                                  f"[retarget.cells] of {target}.")
+    assert str(refused.value) == message.format(config=config, target=target)
 
 
-def test_row_without_a_listed_cell(tmp_path):
-    config, target = sc16_pair(tmp_path, '"stiltra_sc16__tie_2", ', "")
-    with pytest.raises(LibraryError) as refused:
-        retarget_sources(config, target)
-    assert str(refused.value) == (f"stiltra_sc16__tie_2 has a row in [retarget.cells] of {target} but is not on "
-                                  f"the cell list of {config}.")
+def test_retarget_sources_refuse_a_garbled_template():
+    with pytest.raises(TemplateError, match="not readable as TOML"):
+        retarget_sources(ROOT / "signoff" / "sc16.toml", ROOT / "tests" / "cases" / "templates" / "not_toml.toml")
 
 
 def test_retarget_sources_need_the_kit(tmp_path, monkeypatch):
