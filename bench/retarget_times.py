@@ -9,7 +9,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# Python puts bench/ on the path for this script, so the package is found from the checkout.
+# Python puts bench/ on the path, not the checkout, so we add the checkout
+# for the package.
 sys.path.insert(0, str(ROOT))
 
 from stiltra import library
@@ -25,7 +26,7 @@ class BenchError(RuntimeError):
     pass
 
 
-# Configuration
+# Faults of the configuration
 def read_toml(path):
     try:
         return tomllib.loads(Path(path).read_text())
@@ -66,7 +67,7 @@ def faults(config):
     return entries
 
 
-# Machine
+# Machine facts
 def machine():
     cpu = memory = None
     try:
@@ -84,7 +85,7 @@ def machine():
     return {"cores": len(os.sched_getaffinity(0)), "cpu": cpu, "memory_gib": memory}
 
 
-# Builds
+# Timed builds
 def environment():
     return {key: value for key, value in os.environ.items() if key not in MAKE_VARIABLES}
 
@@ -149,6 +150,7 @@ def main(argv=None):
     copies = Path(args.copies)
 
     try:
+        # Cells, faults and machine
         cells = library.cells(args.config)
         template = Path(args.config).stem
         targets = [f"build/mag/{template}/{cell}.mag" for cell in cells]
@@ -159,10 +161,11 @@ def main(argv=None):
         logs = copies / "logs"
         logs.mkdir(exist_ok=True)
 
-        # Everything the cells read is built first, untimed
+        # Untimed inputs first
         print(f"retarget-times: building {len(targets)} cells and their inputs", flush=True)
         timed(["make", "-j1", *targets], folder, logs / "prepare.log")
 
+        # Cell times
         seconds = {}
         for cell, target in zip(cells, targets):
             (folder / target).unlink()
@@ -171,8 +174,11 @@ def main(argv=None):
                 raise BenchError(f"make {target} wrote no {target}")
             print(f"retarget-times: {cell} {seconds[cell]:.2f} s", flush=True)
 
-        # The sign-off's own runs are large, and the copies must not copy themselves
+        # The copies leave out the sign-off's own runs, which are large, and
+        # the copies themselves.
         copied = built(folder, [copies, "build/signoff"])
+
+        # Fault times
         timed_faults = []
         for name, patch, build in planted:
             copy = copies / name
@@ -188,6 +194,7 @@ def main(argv=None):
         print(f"retarget-times: {error}", file=sys.stderr)
         return 1
 
+    # Times file
     times = {"generator": GENERATOR, "commit": commit, "dirty": dirty, **facts, "jobs": 1,
              "cells": seconds, "faults": timed_faults}
     out = Path(args.out)

@@ -11,7 +11,7 @@ class TemplateError(ValueError):
 
 RULES = Path(__file__).resolve().parent.parent / "rules" / "sky130.toml"
 
-# Every rule that the relations below read
+# Read by the relations below
 RULE_KEYS = (
     "met1_width",
     "met1_spacing",
@@ -27,7 +27,7 @@ RULE_KEYS = (
     "npc_enclosure_of_poly_licon",
     "poly_licon_spacing_to_diff",
     "poly_licon_spacing_to_pdiff",
-    # compaction
+    # Read by compaction
     "diff_width",
     "diff_spacing",
     "poly_width",
@@ -57,7 +57,7 @@ RULE_KEYS = (
 DECKS = ("klayout", "magic")
 
 
-# Every key, with its kind. "length" values must lie on the manufacturing grid.
+# Keys and their kinds
 SCHEMA = {
     "name": str,
     "kit": str,
@@ -218,11 +218,11 @@ def _check_kind(where, value, kind):
             raise TemplateError(f"{where}: expected a whole number, found {value!r}")
     elif kind is list:
         if not isinstance(value, list) or not all(
-                isinstance(v, int) and not isinstance(v, bool) for v in value):
+                isinstance(item, int) and not isinstance(item, bool) for item in value):
             raise TemplateError(f"{where}: expected a list of whole numbers, found {value!r}")
     elif kind == "span":
         if (not isinstance(value, list) or len(value) != 2
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)
+                or not all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in value)
                 or value[0] >= value[1]):
             raise TemplateError(f"{where}: expected [low, high] in um, found {value!r}")
     elif kind in (float, "length"):
@@ -288,14 +288,14 @@ def _check_kit(kit):
         raise TemplateError(f"kit {kit!r} is not installed under PDK_ROOT ({root})")
 
 
-def _check_bands(v):
-    n_top = v["ndiff"]["bottom"] + v["ndiff"]["max_finger"]
-    p_bottom = v["pdiff"]["top"] - v["pdiff"]["max_finger"]
-    if abs(p_bottom - n_top - v["bands"]["gap"]) > 1e-9:
+def _check_bands(values):
+    n_top = values["ndiff"]["bottom"] + values["ndiff"]["max_finger"]
+    p_bottom = values["pdiff"]["top"] - values["pdiff"]["max_finger"]
+    if abs(p_bottom - n_top - values["bands"]["gap"]) > 1e-9:
         raise TemplateError(
-            f"bands.gap = {v['bands']['gap']} but the diffusion bands leave {p_bottom - n_top:.3f}"
+            f"bands.gap = {values['bands']['gap']} but the diffusion bands leave {p_bottom - n_top:.3f}"
         )
-    if abs(v["row"]["tracks"] * v["row"]["track_pitch"] - v["row"]["height"]) > 1e-9:
+    if abs(values["row"]["tracks"] * values["row"]["track_pitch"] - values["row"]["height"]) > 1e-9:
         raise TemplateError("row.height is not row.tracks times row.track_pitch")
 
 
@@ -334,44 +334,47 @@ def _rules_on_grid(rules, grid):
 
 
 def _check_relations(template):
-    v = template.values
-    r = template.rules
+    values = template.values
+    rules = template.rules
     units = lambda value: round(value / template.grid)
     um = lambda steps: f"{steps * template.grid:.3f}"
-    height = units(v["row"]["height"])
+    height = units(values["row"]["height"])
 
-    # row, site and rails
-    if units(v["site"]["height"]) != height:
-        raise TemplateError(f"site.height = {v['site']['height']} differs from row.height = {v['row']['height']}")
-    if units(v["rails"]["ground_y"]) != 0:
-        raise TemplateError(f"rails.ground_y = {v['rails']['ground_y']} must be 0, the row's bottom edge")
-    if units(v["rails"]["power_y"]) != height:
-        raise TemplateError(f"rails.power_y = {v['rails']['power_y']} differs from row.height = {v['row']['height']}")
+    # Row, site and rails
+    if units(values["site"]["height"]) != height:
+        raise TemplateError(f"site.height = {values['site']['height']} "
+                            f"differs from row.height = {values['row']['height']}")
+    if units(values["rails"]["ground_y"]) != 0:
+        raise TemplateError(f"rails.ground_y = {values['rails']['ground_y']} must be 0, the row's bottom edge")
+    if units(values["rails"]["power_y"]) != height:
+        raise TemplateError(f"rails.power_y = {values['rails']['power_y']} "
+                            f"differs from row.height = {values['row']['height']}")
 
-    # pin grid
-    pins = v["pins"]
-    if units(pins["x_pitch"]) != units(v["site"]["width"]):
-        raise TemplateError(f"pins.x_pitch = {pins['x_pitch']} differs from site.width = {v['site']['width']}")
-    if units(pins["y_pitch"]) != units(v["row"]["track_pitch"]):
-        raise TemplateError(f"pins.y_pitch = {pins['y_pitch']} differs from row.track_pitch = {v['row']['track_pitch']}")
+    # Pin grid
+    pins = values["pins"]
+    if units(pins["x_pitch"]) != units(values["site"]["width"]):
+        raise TemplateError(f"pins.x_pitch = {pins['x_pitch']} differs from site.width = {values['site']['width']}")
+    if units(pins["y_pitch"]) != units(values["row"]["track_pitch"]):
+        raise TemplateError(f"pins.y_pitch = {pins['y_pitch']} "
+                            f"differs from row.track_pitch = {values['row']['track_pitch']}")
     for axis in "xy":
         if 2 * units(pins[f"{axis}_first"]) != units(pins[f"{axis}_pitch"]):
             raise TemplateError(
                 f"pins.{axis}_first = {pins[f'{axis}_first']} is not half of pins.{axis}_pitch = {pins[f'{axis}_pitch']}")
 
-    # diffusion inside the row
-    n_low, n_high = (units(x) for x in template.n_band)
-    p_low, p_high = (units(x) for x in template.p_band)
+    # Diffusion inside the row
+    n_low, n_high = (units(edge) for edge in template.n_band)
+    p_low, p_high = (units(edge) for edge in template.p_band)
     if n_low < 0:
-        raise TemplateError(f"ndiff.bottom = {v['ndiff']['bottom']} lies below the row")
+        raise TemplateError(f"ndiff.bottom = {values['ndiff']['bottom']} lies below the row")
     if p_high > height:
-        raise TemplateError(f"pdiff.top = {v['pdiff']['top']} lies above row.height = {v['row']['height']}")
+        raise TemplateError(f"pdiff.top = {values['pdiff']['top']} lies above row.height = {values['row']['height']}")
 
     # Wells and implants may run under a rail into the neighbouring row, as far
     # as the rail itself or the kit's nwell overhang reaches.
-    allowance = max(units(v["rails"]["met1_width"]) // 2, units(v["nwell"]["overhang"]))
-    bands = {f"implant.{name}": span for name, span in v["implant"].items()}
-    bands["nwell"] = [v["nwell"]["bottom"], v["nwell"]["top"]]
+    allowance = max(units(values["rails"]["met1_width"]) // 2, units(values["nwell"]["overhang"]))
+    bands = {f"implant.{name}": span for name, span in values["implant"].items()}
+    bands["nwell"] = [values["nwell"]["bottom"], values["nwell"]["top"]]
     for key, (low, high) in bands.items():
         beyond = max(-units(low), units(high) - height)
         if beyond > allowance:
@@ -380,7 +383,7 @@ def _check_relations(template):
                 f"{um(allowance)} um of half rails.met1_width or nwell.overhang")
 
     def enclosure(key, span, band, rule, what):
-        low, high = (units(x) for x in span)
+        low, high = (units(edge) for edge in span)
         least = min(band[0] - low, high - band[1])
         if least < units(rule.value):
             raise TemplateError(
@@ -392,44 +395,44 @@ def _check_relations(template):
             raise TemplateError(
                 f"{key} = [{span[0]}, {span[1]}] comes within {um(gap)} of the {what}, less than {rule}")
 
-    # nwell
+    # N well
     nwell = bands["nwell"]
-    enclosure("nwell", nwell, (p_low, p_high), r["nwell_enclosure_of_pdiff"], "P band")
-    clearance("nwell", nwell, units(nwell[0]) - n_high, r["ndiff_spacing_to_nwell"], f"N band (to {um(n_high)})")
+    enclosure("nwell", nwell, (p_low, p_high), rules["nwell_enclosure_of_pdiff"], "P band")
+    clearance("nwell", nwell, units(nwell[0]) - n_high, rules["ndiff_spacing_to_nwell"], f"N band (to {um(n_high)})")
 
-    # source and drain implants
-    implant = v["implant"]
-    enclosure("implant.nsdm", implant["nsdm"], (n_low, n_high), r["implant_enclosure_of_diff"], "N band")
-    enclosure("implant.psdm", implant["psdm"], (p_low, p_high), r["implant_enclosure_of_diff"], "P band")
+    # Source and drain implants
+    implant = values["implant"]
+    enclosure("implant.nsdm", implant["nsdm"], (n_low, n_high), rules["implant_enclosure_of_diff"], "N band")
+    enclosure("implant.psdm", implant["psdm"], (p_low, p_high), rules["implant_enclosure_of_diff"], "P band")
     clearance("implant.nsdm", implant["nsdm"], p_low - units(implant["nsdm"][1]),
-              r["implant_spacing_to_opposite_diff"], f"P band (from {um(p_low)})")
+              rules["implant_spacing_to_opposite_diff"], f"P band (from {um(p_low)})")
     clearance("implant.psdm", implant["psdm"], units(implant["psdm"][0]) - n_high,
-              r["implant_spacing_to_opposite_diff"], f"N band (to {um(n_high)})")
+              rules["implant_spacing_to_opposite_diff"], f"N band (to {um(n_high)})")
     if units(implant["nsdm"][1]) > units(implant["psdm"][0]):
         raise TemplateError(f"implant.nsdm = {implant['nsdm']} overlaps implant.psdm = {implant['psdm']}")
 
-    # threshold implant
-    enclosure("implant.hvtp", implant["hvtp"], (p_low, p_high), r["hvtp_enclosure_of_pfet"], "P band")
+    # Threshold implant
+    enclosure("implant.hvtp", implant["hvtp"], (p_low, p_high), rules["hvtp_enclosure_of_pfet"], "P band")
 
-    # nitride over the poly contacts
+    # Nitride over the poly contacts
     npc = implant["npc"]
-    npc_low, npc_high = (units(x) for x in npc)
-    clearance("implant.npc", npc, npc_low - n_high, r["npc_spacing_to_gate"], f"N band (to {um(n_high)})")
-    clearance("implant.npc", npc, p_low - npc_high, r["npc_spacing_to_gate"], f"P band (from {um(p_low)})")
+    npc_low, npc_high = (units(edge) for edge in npc)
+    clearance("implant.npc", npc, npc_low - n_high, rules["npc_spacing_to_gate"], f"N band (to {um(n_high)})")
+    clearance("implant.npc", npc, p_low - npc_high, rules["npc_spacing_to_gate"], f"P band (from {um(p_low)})")
     # Magic states licon.9 only with the psdm enclosure of P diffusion added,
     # so the spacing from a poly contact to the psdm edge is that sum less n/psdm.5a.
-    inside = units(r["npc_enclosure_of_poly_licon"].value)
-    to_pdiff = units(r["poly_licon_spacing_to_pdiff"].value)
-    to_psdm = to_pdiff - units(r["implant_enclosure_of_diff"].value)
-    lowest = n_high + units(r["poly_licon_spacing_to_diff"].value)
+    inside = units(rules["npc_enclosure_of_poly_licon"].value)
+    to_pdiff = units(rules["poly_licon_spacing_to_pdiff"].value)
+    to_psdm = to_pdiff - units(rules["implant_enclosure_of_diff"].value)
+    lowest = n_high + units(rules["poly_licon_spacing_to_diff"].value)
     highest = min(p_low - to_pdiff, units(implant["psdm"][0]) - to_psdm)
     room = min(npc_high - inside, highest) - max(npc_low + inside, lowest)
-    if room < units(r["licon_width"].value):
+    if room < units(rules["licon_width"].value):
         raise TemplateError(
             f"implant.npc = {npc} leaves {um(max(room, 0))} um for a poly contact that keeps "
-            f"{r['npc_enclosure_of_poly_licon']}, {r['poly_licon_spacing_to_diff']}, "
-            f"{r['poly_licon_spacing_to_pdiff']} and {um(to_psdm)} to implant.psdm = {implant['psdm']}, "
-            f"less than {r['licon_width']}")
+            f"{rules['npc_enclosure_of_poly_licon']}, {rules['poly_licon_spacing_to_diff']}, "
+            f"{rules['poly_licon_spacing_to_pdiff']} and {um(to_psdm)} to implant.psdm = {implant['psdm']}, "
+            f"less than {rules['licon_width']}")
 
 
 def load(path, rules=RULES):
@@ -442,6 +445,7 @@ def load(path, rules=RULES):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: not readable as TOML ({error})") from None
+    # Keys, grid and kit
     try:
         retarget = data.pop("retarget", None)
         _walk(SCHEMA, data)
@@ -456,6 +460,8 @@ def load(path, rules=RULES):
         _check_kit(data["kit"])
     except TemplateError as error:
         raise TemplateError(f"{path}: {error}") from None
+
+    # Rules and relations
     rules_kit, table = load_rules(rules)
     template = Template(path, data, table)
     try:
@@ -475,7 +481,7 @@ def tcl_lines(template):
     for key, value in template.flat().items():
         name = key.replace(".", "_")
         if isinstance(value, list):
-            value = "{" + " ".join(str(v) for v in value) + "}"
+            value = "{" + " ".join(str(item) for item in value) + "}"
         elif isinstance(value, float):
             value = f"{value:g}"
         lines.append(f"set template::{name} {value}")

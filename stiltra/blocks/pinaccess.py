@@ -93,12 +93,16 @@ def _read_rules(techlef, tracks):
         statements = lef.statements(techlef.read_text(), techlef, strict=False)
     except FileNotFoundError:
         raise PinAccessError(f"{techlef}: no such technology LEF") from None
+
+    # Via pads
     mcon = _via_rects(statements, "L1M1_PR", techlef)
     via1 = _via_rects(statements, "M1M2_PR", techlef)
     for name, rects, layers in (("L1M1_PR", mcon, ("li1", "met1")), ("M1M2_PR", via1, ("met1",))):
         for layer in layers:
             if layer not in rects:
                 raise PinAccessError(f"{techlef}: VIA {name} has no {layer} rectangle")
+
+    # Track grid
     try:
         layers = platform_tracks(tracks)
     except TemplateError as error:
@@ -113,14 +117,14 @@ def _read_rules(techlef, tracks):
         y_pitch=to_nm(repr(layers["met1"]["y_pitch"]), where))
 
 
-# Geometry
+# Rectangle geometry
 def moved(rect, x, y):
     return (rect[0] + x, rect[1] + y, rect[2] + x, rect[3] + y)
 
 
-def distance(a, b):
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
+def distance(first, second):
+    dx = max(first[0] - second[2], second[0] - first[2], 0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0)
     return math.hypot(dx, dy)
 
 
@@ -131,19 +135,19 @@ def inside(x, y, rect):
 def covered(target, rects):
     """Whether the union of rects covers target, by area on the grid of their
     edges."""
-    xs = sorted({target[0], target[2], *(r[0] for r in rects), *(r[2] for r in rects)})
-    ys = sorted({target[1], target[3], *(r[1] for r in rects), *(r[3] for r in rects)})
-    xs = [x for x in xs if target[0] <= x <= target[2]]
-    ys = [y for y in ys if target[1] <= y <= target[3]]
-    for left, right in zip(xs, xs[1:]):
-        for bottom, top in zip(ys, ys[1:]):
-            cx, cy = (left + right) / 2, (bottom + top) / 2
-            if not any(inside(cx, cy, rect) for rect in rects):
+    x_edges = sorted({target[0], target[2], *(rect[0] for rect in rects), *(rect[2] for rect in rects)})
+    y_edges = sorted({target[1], target[3], *(rect[1] for rect in rects), *(rect[3] for rect in rects)})
+    x_edges = [x for x in x_edges if target[0] <= x <= target[2]]
+    y_edges = [y for y in y_edges if target[1] <= y <= target[3]]
+    for left, right in zip(x_edges, x_edges[1:]):
+        for bottom, top in zip(y_edges, y_edges[1:]):
+            middle_x, middle_y = (left + right) / 2, (bottom + top) / 2
+            if not any(inside(middle_x, middle_y, rect) for rect in rects):
                 return False
     return True
 
 
-# Counting
+# Via sites
 def sites(macro, pin_name, rules):
     """The on-track points where a router can drop a via on the pin and keep
     its met1 pads clear of the cell's other met1."""

@@ -50,12 +50,15 @@ def placement(def_path, known, rows_of):
     fill (LEF class CORE SPACER) over the core, so taps count as cells.
     """
     text = _read(def_path, "DEF file")
+
+    # Units and die area
     units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.MULTILINE)
     die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.MULTILINE)
     if not units or not die:
         raise FiguresError(f"{def_path}: no UNITS or no rectangular DIEAREA")
     scale = int(units[1])
 
+    # Rows and core area
     rows = re.findall(r"^ROW \S+ (\S+) (-?\d+) (-?\d+) \S+ DO (\d+) BY (\d+) STEP (\d+) (\d+) ;", text, re.MULTILINE)
     if not rows:
         raise FiguresError(f"{def_path}: no ROW")
@@ -76,6 +79,7 @@ def placement(def_path, known, rows_of):
         right, top = max(right, x + across * width), max(top, y + height)
         core_area += across * width * height
 
+    # Placed components
     declared, body = _section(text, "COMPONENTS", def_path)
     entries = [entry.strip() for entry in body.split(";") if entry.strip()]
     if len(entries) != declared:
@@ -96,6 +100,7 @@ def placement(def_path, known, rows_of):
         if kind != "CORE SPACER":
             cell_area += width * height
 
+    # Sizes and utilisation
     x0, y0, x1, y1 = (int(value) / scale for value in die.groups())
     return {
         "die_um": [round(x1 - x0, 3), round(y1 - y0, 3)],
@@ -129,6 +134,8 @@ def router_violations(log_path):
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise FiguresError(f"{log_path}: {len(starts)} starts and {len(ends)} ends of detailed routing, "
                            "where one run that finished is wanted")
+
+    # Violations of each iteration
     counts = []
     iteration = None
     for line in lines[starts[0]:ends[0]]:

@@ -37,6 +37,7 @@ class Dimensions:
                 raise BoundError(f"rule {key} = {rule} is off the {grid} um grid")
             return round(steps)
 
+        # Lengths from the rules
         to_gate = units("licon_spacing_to_gate")
         contact = units("licon_width")
         half_spacing, odd = divmod(units("diff_spacing"), 2)
@@ -127,8 +128,8 @@ def _components(edges):
             net = parent[net]
         return net
 
-    for a, b, _ in edges:
-        parent[root(a)] = root(b)
+    for left, right, _ in edges:
+        parent[root(left)] = root(right)
     groups = {}
     for net in list(parent):
         groups.setdefault(root(net), set()).add(net)
@@ -144,10 +145,13 @@ def band_bound(edges, contacted_nets, dimensions):
     poly spacing, unless the group is a closed ring of such nets and one of
     them must sit at the chain's ends.
     """
+    # Net degrees
     degree = Counter()
-    for a, b, _ in edges:
-        degree[a] += 1
-        degree[b] += 1
+    for left, right, _ in edges:
+        degree[left] += 1
+        degree[right] += 1
+
+    # Chains and uncontacted nets
     fingers = len(edges)
     chains = 0
     saved = 0
@@ -158,6 +162,8 @@ def band_bound(edges, contacted_nets, dimensions):
         saved += len(free)
         if odd == 0 and len(free) == len(group):
             saved -= 1
+
+    # Band width
     inner = fingers - chains
     width = 0
     if fingers:
@@ -186,13 +192,16 @@ def cell_bound(bands, ports, dimensions):
         if not isinstance(net, str) or not net:
             raise BoundError(f"port {net!r} is not a net name")
 
+    # Bound of each band
     edges = {band: _edges(band, bands[band]) for band in BANDS}
     gates = {gate for band in BANDS for _, _, gate in edges[band]}
     results = {}
     for band in BANDS:
-        elsewhere = {net for other in BANDS if other != band for a, b, _ in edges[other] for net in (a, b)}
+        elsewhere = {net for other in BANDS if other != band for left, right, _ in edges[other]
+                     for net in (left, right)}
         results[band] = band_bound(edges[band], ports | gates | elsewhere, dimensions)
 
+    # Wider band in whole sites
     widest = max(result.width for result in results.values())
     sites = max(1, -(-widest // dimensions.site))
     return CellBound(sites, results)

@@ -23,21 +23,28 @@ class Solution:
 
 def _model(graph, site=None, pins=None):
     model = cp_model.CpModel()
-    # Room for twice the source's width, so that pins can reach site centres
+    # The model has room for twice the source's width, so that pins can
+    # reach site centres.
     bound = 2 * graph.source_width
-    x = {v: model.NewIntVar(0, bound, f"x{v}") for v in range(graph.variables)}
+    x = {variable: model.NewIntVar(0, bound, f"x{variable}") for variable in range(graph.variables)}
     model.Add(x[graph.origin] == 0)
-    for (a, b), weight in sorted(graph.edges.items()):
-        model.Add(x[b] - x[a] >= weight)
-    for (a, b), width in sorted(graph.widths.items()):
-        model.Add(x[b] - x[a] == width)
+
+    # Graph edges and fixed widths
+    for (left, right), weight in sorted(graph.edges.items()):
+        model.Add(x[right] - x[left] >= weight)
+    for (left, right), width in sorted(graph.widths.items()):
+        model.Add(x[right] - x[left] == width)
+
+    # Whole sites
     sites = None
     if site:
         sites = model.NewIntVar(1, max(1, bound // site), "sites")
         model.Add(x[graph.end] == site * sites)
+
+        # Pins on site centres
         first, pitch = pins
-        for n, label in enumerate(graph.pins):
-            column = model.NewIntVar(0, bound // pitch + 1, f"column{n}")
+        for number, label in enumerate(graph.pins):
+            column = model.NewIntVar(0, bound // pitch + 1, f"column{number}")
             width = label.x2 - label.x1
             model.Add(2 * x[label.left] + width == 2 * first + 2 * pitch * column)
     return model, x, sites
@@ -74,25 +81,28 @@ def compact(graph, site, pin_first, pin_pitch, pin_nets=(), li1_layers=("locali"
     The last objective holds whatever the first two leave free at the source's
     own x, so the solution does not depend on the solver's search.
     """
+    # Fewest sites
     model, x, sites = _model(graph, site, (pin_first, pin_pitch))
     model.Minimize(sites)
     first = _solve(model, "fewest sites")
     least = first.Value(sites)
     conflicts = first.NumConflicts()
 
+    # Shortest li1, then least movement
     model, x, sites = _model(graph, site, (pin_first, pin_pitch))
     model.Add(sites == least)
     spans = sorted({(item.left, item.right) for item in graph.items
                     if item.layer in li1_layers and item.net not in pin_nets})
     moves = []
-    for v in range(graph.variables):
-        move = model.NewIntVar(0, 2 * graph.source_width, f"move{v}")
-        model.AddAbsEquality(move, x[v] - graph.values[v])
+    for variable in range(graph.variables):
+        move = model.NewIntVar(0, 2 * graph.source_width, f"move{variable}")
+        model.AddAbsEquality(move, x[variable] - graph.values[variable])
         moves.append(move)
+    # One unit of li1 outweighs the largest total movement, so li1 comes first.
     weight = 2 * graph.variables * graph.source_width + 1
-    model.Minimize(weight * sum(x[b] - x[a] for a, b in spans) + sum(moves))
+    model.Minimize(weight * sum(x[right] - x[left] for left, right in spans) + sum(moves))
     second = _solve(model, "shortest li1")
     conflicts += second.NumConflicts()
-    values = {v: second.Value(var) for v, var in x.items()}
-    li1 = sum(values[b] - values[a] for a, b in spans)
+    values = {variable: second.Value(solved) for variable, solved in x.items()}
+    li1 = sum(values[right] - values[left] for left, right in spans)
     return Solution(values, least, least * site, "OPTIMAL", conflicts, li1)

@@ -26,26 +26,36 @@ class VerticalMap:
     """
 
     def __init__(self, source, target, n_ratio, p_ratio):
-        u = source.units
-        t = target.units
-        if u("ndiff.bottom") != t("ndiff.bottom") or u("rails.ground_y") != t("rails.ground_y"):
+        source_units = source.units
+        target_units = target.units
+
+        # Band ends both templates share
+        if source_units("ndiff.bottom") != target_units("ndiff.bottom") \
+                or source_units("rails.ground_y") != target_units("rails.ground_y"):
             raise ConstraintError("the templates' N bands start at different heights")
-        if u("rails.power_y") - u("pdiff.top") != t("rails.power_y") - t("pdiff.top"):
+        if source_units("rails.power_y") - source_units("pdiff.top") \
+                != target_units("rails.power_y") - target_units("pdiff.top"):
             raise ConstraintError("the templates' P bands end at different depths under the power rail")
-        self.n_bottom = u("ndiff.bottom")
-        self.n_top = self.n_bottom + u("ndiff.max_finger")
-        self.p_top = u("pdiff.top")
-        self.p_bottom = self.p_top - u("pdiff.max_finger")
-        self.target_p_top = t("pdiff.top")
+
+        # Source bands and their scale
+        self.n_bottom = source_units("ndiff.bottom")
+        self.n_top = self.n_bottom + source_units("ndiff.max_finger")
+        self.p_top = source_units("pdiff.top")
+        self.p_bottom = self.p_top - source_units("pdiff.max_finger")
+        self.target_p_top = target_units("pdiff.top")
         self.n_ratio = Fraction(n_ratio)
         self.p_ratio = Fraction(p_ratio)
         if self.n_ratio < 1 or self.p_ratio < 1:
             raise ConstraintError("a band would shrink; retargeting to narrower devices is not built yet")
-        target_n_top = self.n_bottom + self.n_ratio * u("ndiff.max_finger")
-        target_p_bottom = self.target_p_top - self.p_ratio * u("pdiff.max_finger")
-        if target_n_top > self.n_bottom + t("ndiff.max_finger") or \
-                target_p_bottom < self.target_p_top - t("pdiff.max_finger"):
+
+        # Scaled bands in the target
+        target_n_top = self.n_bottom + self.n_ratio * source_units("ndiff.max_finger")
+        target_p_bottom = self.target_p_top - self.p_ratio * source_units("pdiff.max_finger")
+        if target_n_top > self.n_bottom + target_units("ndiff.max_finger") or \
+                target_p_bottom < self.target_p_top - target_units("pdiff.max_finger"):
             raise ConstraintError("a band's scaled devices pass the target's finger budget")
+
+        # Shifts outside the bands
         self.n_shift = target_n_top - self.n_top
         self.p_shift = target_p_bottom - self.p_bottom
         if self.p_shift < self.n_shift:
@@ -79,7 +89,7 @@ class VerticalMap:
         return y1 + shift, y2 + shift
 
 
-# Target shapes and the horizontal graph
+# Target shapes and their graph
 
 @dataclass
 class Item:
@@ -90,7 +100,7 @@ class Item:
     y1: int
     y2: int
     net: str = None
-    # what the emitter does with it: 'shape', 'contact', 'column', 'label', 'hint'
+    # The emitter draws it as a shape, contact, column, label or hint.
     role: str = "shape"
     payload: object = None
     left: int = None
@@ -116,20 +126,20 @@ class Graph:
     widths: dict = field(default_factory=dict)
     values: dict = field(default_factory=dict)
 
-    def add(self, a, b, weight):
-        if a == b:
+    def add(self, before, after, weight):
+        if before == after:
             if weight > 0:
                 raise ConstraintError("an edge's constraint on itself")
             return
-        key = (a, b)
+        key = (before, after)
         if key not in self.edges or self.edges[key] < weight:
             self.edges[key] = weight
 
     def digraph(self):
         graph = nx.DiGraph()
         graph.add_nodes_from(range(self.variables))
-        for (a, b), weight in self.edges.items():
-            graph.add_edge(a, b, weight=weight)
+        for (before, after), weight in self.edges.items():
+            graph.add_edge(before, after, weight=weight)
         return graph
 
     def longest(self):
@@ -154,8 +164,8 @@ class Rules:
 
     def __init__(self, template):
         grid = template.grid
-        r = {key: round(rule.value / grid) for key, rule in template.rules.items()}
-        self.r = r
+        units = {key: round(rule.value / grid) for key, rule in template.rules.items()}
+        self.r = units
         # Diffusion spacing holds between diffusion shapes. A contact keeps
         # its distance through its enclosure, and a gate through licon.11.
         self.classes = {
@@ -166,16 +176,18 @@ class Rules:
             "licon": CONTACTS - {"viali"},
             "mcon": {"viali"},
         }
+
+        # Spacing and width by class
         self.spacing = {
-            "diff": r["diff_spacing"], "poly": r["poly_spacing"], "li1": r["li1_spacing"],
-            "met1": r["met1_spacing"], "licon": r["licon_spacing"], "mcon": r["mcon_spacing"],
-            "hint:HVTP": r["hvtp_spacing"], "hint:NSDM": r["implant_width"],
-            "hint:PSDM": r["implant_width"], "hint:NPC": r["npc_spacing"],
+            "diff": units["diff_spacing"], "poly": units["poly_spacing"], "li1": units["li1_spacing"],
+            "met1": units["met1_spacing"], "licon": units["licon_spacing"], "mcon": units["mcon_spacing"],
+            "hint:HVTP": units["hvtp_spacing"], "hint:NSDM": units["implant_width"],
+            "hint:PSDM": units["implant_width"], "hint:NPC": units["npc_spacing"],
         }
         self.width = {
-            "diff": r["diff_width"], "poly": r["poly_width"], "li1": r["li1_width"],
-            "met1": r["met1_width"], "hint:HVTP": r["hvtp_width"], "hint:NSDM": r["implant_width"],
-            "hint:PSDM": r["implant_width"], "hint:NPC": r["implant_width"],
+            "diff": units["diff_width"], "poly": units["poly_width"], "li1": units["li1_width"],
+            "met1": units["met1_width"], "hint:HVTP": units["hvtp_width"], "hint:NSDM": units["implant_width"],
+            "hint:PSDM": units["implant_width"], "hint:NPC": units["implant_width"],
         }
 
     def classes_of(self, layer):
@@ -183,65 +195,69 @@ class Rules:
             return [layer]
         return [name for name, members in self.classes.items() if layer in members]
 
-    def between(self, a, b, one_diffusion=False):
+    def between(self, first, second, one_diffusion=False):
         """Spacing between two layers facing each other, or None.
 
         Pieces of one diffusion, such as the terminals on either side of a
         gate, keep no diffusion spacing between them.
         """
-        r = self.r
-        shared = [self.spacing[c] for c in self.classes_of(a) if c in self.classes_of(b) and c in self.spacing
-                  and not (one_diffusion and c == "diff")]
+        units = self.r
+        shared = [self.spacing[name] for name in self.classes_of(first)
+                  if name in self.classes_of(second) and name in self.spacing
+                  and not (one_diffusion and name == "diff")]
         values = list(shared)
-        pair = {a, b}
+
+        # Rules across classes
+        pair = {first, second}
         diff_contacts = {"ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont"}
         if pair & diff_contacts and pair & (POLY - {"polycont"}):
-            values.append(r["licon_spacing_to_gate"])
+            values.append(units["licon_spacing_to_gate"])
         if "polycont" in pair and pair & (DIFF | GATES) - {"polycont"}:
-            to_p = pair & (P_DIFF | P_GATES | {"nsubdiff", "nsubdiffcont"})
-            values.append(r["poly_licon_spacing_to_pdiff"] if to_p else r["poly_licon_spacing_to_diff"])
+            to_pdiff = pair & (P_DIFF | P_GATES | {"nsubdiff", "nsubdiffcont"})
+            values.append(units["poly_licon_spacing_to_pdiff"] if to_pdiff else units["poly_licon_spacing_to_diff"])
         if "poly" in pair and pair & (DIFF - CONTACTS):
-            values.append(r["poly_spacing_to_diff"])
+            values.append(units["poly_spacing_to_diff"])
         if "hint:HVTP" in pair and "scpmos" in pair:
-            values.append(r["hvtp_spacing_to_pfet"])
+            values.append(units["hvtp_spacing_to_pfet"])
         return max(values) if values else None
 
     def enclosure(self, inner, outer):
         """Least enclosure of a contact, or of a gate by the threshold hint, in x."""
-        r = self.r
+        units = self.r
         if inner in ("ndiffc", "pdiffc") and outer in N_DIFF | P_DIFF:
-            return r["diff_enclosure_of_licon_one_side"]
+            return units["diff_enclosure_of_licon_one_side"]
         if inner in ("psubdiffcont", "nsubdiffcont") and outer in TAP_DIFF:
-            return r["tap_enclosure_of_licon_one_side"]
+            return units["tap_enclosure_of_licon_one_side"]
         if inner == "polycont" and outer == "poly":
-            return r["poly_enclosure_of_licon_one_side"]
+            return units["poly_enclosure_of_licon_one_side"]
         if inner in CONTACTS - {"viali"} and outer == "locali":
-            return r["li1_enclosure_of_licon_one_side"]
+            return units["li1_enclosure_of_licon_one_side"]
         if inner == "viali" and outer == "metal1":
-            return r["met1_enclosure_of_mcon_one_side"]
+            return units["met1_enclosure_of_mcon_one_side"]
         if inner == "viali" and outer == "locali":
             return 0
         if inner == "scpmoshvt" and outer == "hint:HVTP":
-            return r["hvtp_enclosure_of_pfet"]
+            return units["hvtp_enclosure_of_pfet"]
         return None
 
     def half_spacing(self, layer):
-        values = [self.spacing[c] for c in self.classes_of(layer) if c in self.spacing]
+        values = [self.spacing[name] for name in self.classes_of(layer) if name in self.spacing]
         return (max(values) + 1) // 2 if values else 0
 
     def min_width(self, layer):
-        values = [self.width[c] for c in self.classes_of(layer) if c in self.width]
+        values = [self.width[name] for name in self.classes_of(layer) if name in self.width]
         return max(values) if values else 0
 
 
-def _related(a, b, rules):
+def _related(first, second, rules):
     """Layers whose shapes join or enclose one another where they touch."""
-    if a.role == "label" or b.role == "label":
+    if first.role == "label" or second.role == "label":
         return True
-    shared = set(rules.classes_of(a.layer)) & set(rules.classes_of(b.layer))
+    shared = set(rules.classes_of(first.layer)) & set(rules.classes_of(second.layer))
     if shared:
         return True
-    return rules.enclosure(a.layer, b.layer) is not None or rules.enclosure(b.layer, a.layer) is not None
+    return rules.enclosure(first.layer, second.layer) is not None \
+        or rules.enclosure(second.layer, first.layer) is not None
 
 
 def build(items, source_width, rules):
@@ -255,9 +271,9 @@ def build(items, source_width, rules):
     """
     joins = geometry.Joins(2 + 2 * len(items))
     origin, end = 0, 1
-    for k, item in enumerate(items):
-        item.left, item.right = 2 + 2 * k, 3 + 2 * k
-    order = sorted(range(len(items)), key=lambda k: items[k].x1)
+    for number, item in enumerate(items):
+        item.left, item.right = 2 + 2 * number, 3 + 2 * number
+    order = sorted(range(len(items)), key=lambda number: items[number].x1)
 
     def coordinate(variable):
         if variable == origin:
@@ -267,7 +283,7 @@ def build(items, source_width, rules):
         item = items[(variable - 2) // 2]
         return item.x1 if variable % 2 == 0 else item.x2
 
-    # Edges that coincide in touching shapes
+    # Shared edges of touching shapes
     for item in items:
         if item.role == "hint":
             if item.x1 == 0:
@@ -275,19 +291,21 @@ def build(items, source_width, rules):
             if item.x2 == source_width:
                 joins.union(item.right, end)
     for position, i in enumerate(order):
-        a = items[i]
+        first = items[i]
         for j in order[position + 1:]:
-            b = items[j]
-            if b.x1 > a.x2:
+            second = items[j]
+            if second.x1 > first.x2:
                 break
-            if not (a.y_overlap(b, 1) and a.x_touch(b)):
+            if not (first.y_overlap(second, 1) and first.x_touch(second)):
                 continue
-            for ea in (a.left, a.right):
-                for eb in (b.left, b.right):
-                    if coordinate(ea) == coordinate(eb):
-                        joins.union(ea, eb)
-    roots = sorted({joins.find(v) for v in range(2 + 2 * len(items))})
-    index = {root: n for n, root in enumerate(roots)}
+            for first_edge in (first.left, first.right):
+                for second_edge in (second.left, second.right):
+                    if coordinate(first_edge) == coordinate(second_edge):
+                        joins.union(first_edge, second_edge)
+
+    # One variable per joined edge
+    roots = sorted({joins.find(variable) for variable in range(2 + 2 * len(items))})
+    index = {root: number for number, root in enumerate(roots)}
     for item in items:
         item.left = index[joins.find(item.left)]
         item.right = index[joins.find(item.right)]
@@ -295,16 +313,17 @@ def build(items, source_width, rules):
     for variable in range(2 + 2 * len(items)):
         graph.values.setdefault(index[joins.find(variable)], coordinate(variable))
 
-    def keep(a_var, b_var, rule):
-        """x[b] - x[a] >= min(source distance, rule), where the source has a before b."""
-        distance = graph.values[b_var] - graph.values[a_var]
+    def keep(before, after, rule):
+        """Hold x[after] - x[before] to the rule, or to the source's own distance where that is less."""
+        distance = graph.values[after] - graph.values[before]
         if distance < 0:
             raise ConstraintError("an edge was ordered against the source")
-        graph.add(a_var, b_var, min(distance, rule))
+        graph.add(before, after, min(distance, rule))
 
+    # Widths and edge margins
     for item in items:
         if item.role in ("contact", "column", "label") or item.layer in GATES:
-            # fixed widths: the graph holds the least, the solver the equality
+            # A fixed width is a least width in the graph and an equality in the solver.
             keep(item.left, item.right, item.x2 - item.x1)
             graph.widths[(item.left, item.right)] = item.x2 - item.x1
         else:
@@ -317,55 +336,60 @@ def build(items, source_width, rules):
         if item.role == "label" and item.payload[0] == "pin":
             graph.pins.append(item)
 
-    # Diffusion regions: a chain's terminals and gates are one
+    # One region per diffusion chain
     diffusion = geometry.Joins(len(items))
-    active = [k for k, item in enumerate(items) if item.layer in DIFF | GATES]
+    active = [number for number, item in enumerate(items) if item.layer in DIFF | GATES]
     for position, i in enumerate(active):
         for j in active[position + 1:]:
             if items[i].y_overlap(items[j], 1) and items[i].x_touch(items[j]):
                 diffusion.union(i, j)
-    region = {id(items[k]): diffusion.find(k) for k in active}
+    region = {id(items[member]): diffusion.find(member) for member in active}
 
+    # Rules between pairs of shapes
     for position, i in enumerate(order):
-        a = items[i]
+        first = items[i]
         for j in order[position + 1:]:
-            b = items[j]
-            one = id(a) in region and region.get(id(a)) == region.get(id(b))
-            spacing = rules.between(a.layer, b.layer, one)
+            second = items[j]
+            same_region = id(first) in region and region.get(id(first)) == region.get(id(second))
+            spacing = rules.between(first.layer, second.layer, same_region)
             reach = max(spacing or 0, 1)
-            if not a.y_overlap(b, reach):
+            if not first.y_overlap(second, reach):
                 continue
-            if a.x2 <= b.x1 or b.x2 <= a.x1:
-                # facing across a gap
+
+            # Facing across a gap
+            if first.x2 <= second.x1 or second.x2 <= first.x1:
                 if spacing is None:
                     continue
-                first, second = (a, b) if a.x2 <= b.x1 else (b, a)
-                keep(first.right, second.left, spacing)
+                left, right = (first, second) if first.x2 <= second.x1 else (second, first)
+                keep(left.right, right.left, spacing)
                 continue
-            if not a.y_overlap(b, 1) or not _related(a, b, rules):
+
+            # Overlapping or touching
+            if not first.y_overlap(second, 1) or not _related(first, second, rules):
                 continue
-            # overlapping or touching: keep the order of every pair of edges
-            for inner, outer in ((a, b), (b, a)):
+            for inner, outer in ((first, second), (second, first)):
                 enclosure = rules.enclosure(inner.layer, outer.layer)
                 if inner.role == "label":
                     enclosure = 0
                 if enclosure is not None and outer.x1 <= inner.x1 and inner.x2 <= outer.x2:
                     keep(outer.left, inner.left, enclosure)
                     keep(inner.right, outer.right, enclosure)
-            neck = max(rules.min_width(a.layer), rules.min_width(b.layer))
-            for ea in (a.left, a.right):
-                for eb in (b.left, b.right):
-                    if ea == eb:
+
+            # Order of edge pairs
+            neck = max(rules.min_width(first.layer), rules.min_width(second.layer))
+            for first_edge in (first.left, first.right):
+                for second_edge in (second.left, second.right):
+                    if first_edge == second_edge:
                         continue
-                    xa, xb = graph.values[ea], graph.values[eb]
-                    if xa == xb:
+                    first_x, second_x = graph.values[first_edge], graph.values[second_edge]
+                    if first_x == second_x:
                         continue
-                    low, high = (ea, eb) if xa < xb else (eb, ea)
-                    crossing = (low in (a.left, b.left)) != (high in (a.left, b.left)) and \
-                        low in (a.left, b.left)
+                    low, high = (first_edge, second_edge) if first_x < second_x else (second_edge, first_edge)
+                    crossing = (low in (first.left, second.left)) != (high in (first.left, second.left)) and \
+                        low in (first.left, second.left)
                     rule = neck if crossing else 0
-                    if a.layer in GATES and b.layer in DIFF - CONTACTS - GATES or \
-                            b.layer in GATES and a.layer in DIFF - CONTACTS - GATES:
+                    if first.layer in GATES and second.layer in DIFF - CONTACTS - GATES or \
+                            second.layer in GATES and first.layer in DIFF - CONTACTS - GATES:
                         rule = max(rule, rules.r["diff_extension_past_gate"])
                     keep(low, high, rule)
     return graph

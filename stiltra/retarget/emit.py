@@ -30,13 +30,13 @@ def column_contacts(x1, x2, y1, y2, contact, pitch):
         return []
     used = (count - 1) * pitch + contact
     start = y1 + (y2 - y1 - used) // 2
-    return [Rect(x1, start + k * pitch, x2, start + k * pitch + contact) for k in range(count)]
+    return [Rect(x1, start + number * pitch, x2, start + number * pitch + contact) for number in range(count)]
 
 
 def strap(zone, li1):
     """The li1 over one terminal's contacts, as the source's wires bring it."""
-    return [Rect(max(r.x1, zone.x1), max(r.y1, zone.y1), min(r.x2, zone.x2), min(r.y2, zone.y2))
-            for r in li1 if r.overlaps(zone)]
+    return [Rect(max(wire.x1, zone.x1), max(wire.y1, zone.y1), min(wire.x2, zone.x2), min(wire.y2, zone.y2))
+            for wire in li1 if wire.overlaps(zone)]
 
 
 def straps(drawing):
@@ -54,6 +54,8 @@ def planes(drawing):
     """Disjoint tiles on each plane, contacts over devices over diffusion and poly."""
     layers = drawing.layers
     out = {}
+
+    # Contacts, gates, diffusion, poly
     contacts = []
     for layer in ACTIVE_CONTACTS:
         out[layer] = geometry.strips(layers.get(layer, []))
@@ -64,6 +66,8 @@ def planes(drawing):
         gates += out[layer]
     for layer in ACTIVE:
         out[layer] = geometry.strips(layers.get(layer, []), contacts + gates)
+
+    # Interconnect and wells
     out["viali"] = geometry.strips(layers.get("viali", []))
     li_contacts = contacts + out["viali"]
     out["locali"] = geometry.strips(layers.get("locali", []), li_contacts)
@@ -81,7 +85,7 @@ def write(drawing, tech, properties):
                    for layer, rect, text, style, port, words in drawing.labels]
     hints = []
     for layer in sorted(drawing.hints):
-        rects = sorted(drawing.hints[layer], key=lambda r: (r.y1, r.x1, r.y2, r.x2))
-        hints.append((f"MASKHINTS_{layer}", " ".join(f"{r.x1} {r.y1} {r.x2} {r.y2}" for r in rects)))
+        rects = sorted(drawing.hints[layer], key=lambda rect: (rect.y1, rect.x1, rect.y2, rect.x2))
+        hints.append((f"MASKHINTS_{layer}", " ".join(f"{rect.x1} {rect.y1} {rect.x2} {rect.y2}" for rect in rects)))
     cell.properties = sorted(list(properties) + hints)
     return cell

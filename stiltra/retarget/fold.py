@@ -111,13 +111,13 @@ def fold(name, target, budget, least, need=Need.FREE):
         if not _whole(value) or value <= 0:
             raise FoldError(f"device {name}: {label} {value!r} is not a positive whole number of grid units")
     if not isinstance(need, Need):
-        raise FoldError(f"device {name}: need {need!r} is not one of {', '.join(n.value for n in Need)}")
+        raise FoldError(f"device {name}: need {need!r} is not one of {', '.join(option.value for option in Need)}")
     if budget < least:
         raise FoldError(f"device {name}: finger budget {budget} is under the least width {least} (grid units)")
     if target < least:
         raise FoldError(f"device {name}: target {target} is under the least width {least} (grid units)")
 
-    # counts that fit both limits
+    # Counts within both limits
     fewest = -(-target // budget)
     most = target // least
     if fewest > most:
@@ -125,6 +125,7 @@ def fold(name, target, budget, least, need=Need.FREE):
             f"device {name}: target {target} fits no finger count between budget {budget} "
             f"and least width {least} (grid units)")
 
+    # Parity asked for
     count = fewest
     split = False
     wanted = {Need.ODD: 1, Need.EVEN: 0}.get(need)
@@ -179,7 +180,7 @@ def fold_chain(chain, targets, budget, least):
         left, right = terminals[index], terminals[index + 1]
         onward = index + 1 < len(devices)
 
-        # parity from the neighbours
+        # Parity from the neighbours
         if device.left == device.other or not (joined and onward):
             need = Need.FREE
         elif left == right:
@@ -189,7 +190,8 @@ def fold_chain(chain, targets, budget, least):
         result = fold(device.name, targets[device.name], budget, least, need)
         folds.append(result)
 
-        # A device that opens a chain turns round so that its inner end keeps the net it shares.
+        # A device that opens a chain turns round, so that its inner end keeps
+        # the net it shares with the next device.
         if not joined and onward:
             start = right if result.fingers % 2 == 0 else device.opposite(right)
         else:
@@ -197,12 +199,15 @@ def fold_chain(chain, targets, budget, least):
         if not joined:
             nets = [start]
             fingers = []
+
+        # Fingers along the strip
         net = start
         for width in result.widths:
             net = device.opposite(net)
             nets.append(net)
             fingers.append(Finger(device.name, device.gate, width))
 
+        # Break on a lost net
         if onward and net != right:
             breaks.append(Break(device.name, devices[index + 1].name, right))
             chains.append(FoldedChain(tuple(nets), tuple(fingers)))

@@ -2,7 +2,7 @@ from .magfile import Rect
 
 
 def _intervals(rects, low, high):
-    spans = sorted((r.x1, r.x2) for r in rects if r.y1 <= low and r.y2 >= high)
+    spans = sorted((rect.x1, rect.x2) for rect in rects if rect.y1 <= low and rect.y2 >= high)
     merged = []
     for x1, x2 in spans:
         if merged and x1 <= merged[-1][1]:
@@ -16,44 +16,44 @@ def _minus(spans, cuts):
     out = []
     for x1, x2 in spans:
         pieces = [[x1, x2]]
-        for c1, c2 in cuts:
+        for cut_low, cut_high in cuts:
             next_pieces = []
-            for a, b in pieces:
-                if c2 <= a or c1 >= b:
-                    next_pieces.append([a, b])
+            for low, high in pieces:
+                if cut_high <= low or cut_low >= high:
+                    next_pieces.append([low, high])
                     continue
-                if a < c1:
-                    next_pieces.append([a, c1])
-                if c2 < b:
-                    next_pieces.append([c2, b])
+                if low < cut_low:
+                    next_pieces.append([low, cut_low])
+                if cut_high < high:
+                    next_pieces.append([cut_high, high])
             pieces = next_pieces
         out += pieces
     return out
 
 
 def _slabs(rects):
-    ys = sorted({r.y1 for r in rects} | {r.y2 for r in rects})
-    return list(zip(ys, ys[1:]))
+    heights = sorted({rect.y1 for rect in rects} | {rect.y2 for rect in rects})
+    return list(zip(heights, heights[1:]))
 
 
 def _join(rows):
     """Horizontal strips, merged downward where a strip has the same x span."""
-    open_ = {}
+    running = {}
     done = []
     for low, high, spans in rows:
         now = {}
         for x1, x2 in spans:
             key = (x1, x2)
-            if key in open_ and open_[key][1] == low:
-                now[key] = (open_[key][0], high)
+            if key in running and running[key][1] == low:
+                now[key] = (running[key][0], high)
             else:
                 now[key] = (low, high)
-        for key, (y1, y2) in open_.items():
+        for key, (y1, y2) in running.items():
             if key not in now or now[key][0] != y1:
                 done.append(Rect(key[0], y1, key[1], y2))
-        open_ = now
-    done += [Rect(key[0], y1, key[1], y2) for key, (y1, y2) in open_.items()]
-    return sorted(done, key=lambda r: (r.y1, r.x1, r.y2, r.x2))
+        running = now
+    done += [Rect(key[0], y1, key[1], y2) for key, (y1, y2) in running.items()]
+    return sorted(done, key=lambda rect: (rect.y1, rect.x1, rect.y2, rect.x2))
 
 
 def strips(rects, cut=()):
@@ -67,12 +67,12 @@ def strips(rects, cut=()):
         spans = _intervals(rects, low, high)
         if spans and cut:
             spans = _minus(spans, _intervals(cut, low, high))
-        rows.append((low, high, [tuple(s) for s in spans if s[1] > s[0]]))
+        rows.append((low, high, [tuple(span) for span in spans if span[1] > span[0]]))
     return _join(rows)
 
 
 def area(rects):
-    return sum(r.width * r.height for r in strips(rects))
+    return sum(rect.width * rect.height for rect in strips(rects))
 
 
 class Joins:
@@ -93,11 +93,11 @@ class Joins:
             self.parent[item], item = root, self.parent[item]
         return root
 
-    def union(self, a, b):
-        a, b = self.find(a), self.find(b)
-        if a != b:
-            self.parent[max(a, b)] = min(a, b)
-        return min(a, b)
+    def union(self, first, second):
+        first, second = self.find(first), self.find(second)
+        if first != second:
+            self.parent[max(first, second)] = min(first, second)
+        return min(first, second)
 
     def groups(self):
         out = {}

@@ -41,10 +41,10 @@ class Label:
     layer: str
     rect: Rect
     text: str
-    # the words of the flabel line between the rectangle and the text
+    # flabel words after the rectangle
     style: tuple = ("0", "FreeSans", "160", "0", "0", "0")
     port: int = None
-    # the words of the port line after its index, such as nsew signal input
+    # port words after the index
     port_words: tuple = ()
 
     @property
@@ -142,16 +142,16 @@ def parse(text, path="<text>"):
                         raise MagError(f"{where}: short flabel line {line.strip()!r}")
                     rect = Rect(*_ints(words[2:6], where, 4))
                     style = tuple(words[6:12])
-                    text_ = " ".join(words[12:])
+                    label_text = " ".join(words[12:])
                 else:
                     if len(words) < 8:
                         raise MagError(f"{where}: short rlabel line {line.strip()!r}")
                     rect = Rect(*_ints(words[2:6], where, 4))
                     style = (words[6], "FreeSans", "160", "0", "0", "0")
-                    text_ = " ".join(words[7:])
+                    label_text = " ".join(words[7:])
                 if rect.x2 < rect.x1 or rect.y2 < rect.y1:
                     raise MagError(f"{where}: inverted label rectangle")
-                cell.labels.append(Label(words[1], rect, text_, style))
+                cell.labels.append(Label(words[1], rect, label_text, style))
             elif keyword == "port":
                 if not cell.labels:
                     raise MagError(f"{where}: a port line before any label")
@@ -192,12 +192,13 @@ def write(cell):
         if not rects:
             continue
         out.append(f"<< {layer} >>")
-        out += [f"rect {r.x1} {r.y1} {r.x2} {r.y2}" for r in rects]
+        out += [f"rect {rect.x1} {rect.y1} {rect.x2} {rect.y2}" for rect in rects]
     if cell.labels:
         out.append("<< labels >>")
         for label in cell.labels:
-            r = label.rect
-            out.append(f"flabel {label.layer} {r.x1} {r.y1} {r.x2} {r.y2} {' '.join(label.style)} {label.text}")
+            rect = label.rect
+            out.append(f"flabel {label.layer} {rect.x1} {rect.y1} {rect.x2} {rect.y2} "
+                       f"{' '.join(label.style)} {label.text}")
             if label.port is not None:
                 out.append(" ".join(["port", str(label.port), *label.port_words]))
     if cell.properties:

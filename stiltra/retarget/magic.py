@@ -41,6 +41,8 @@ def run(script, folder, timeout_lines=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.tcl").write_text(script)
+    # Magic fails in odd ways with an empty or unset HOME, so each run gets
+    # its own folder as HOME.
     env = dict(os.environ, HOME=str(folder))
     try:
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(_rcfile()), "run.tcl"],

@@ -10,7 +10,7 @@ class RecogniseError(ValueError):
     pass
 
 
-# Magic's sky130 types, by what they conduct
+# Magic's layer types
 N_DIFF = {"ndiff", "ndiffc"}
 P_DIFF = {"pdiff", "pdiffc"}
 TAP_DIFF = {"psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont"}
@@ -54,7 +54,7 @@ class Device:
     model: str
     gate: str
     fingers: list
-    # the net at the device's left end, and its other net
+    # left end's net first
     nets: tuple
 
     @property
@@ -93,8 +93,9 @@ def um(units, grid):
 
 
 def _where(shape, grid):
-    r = shape.rect
-    return f"{shape.layer} at ({um(r.x1, grid)}, {um(r.y1, grid)}) to ({um(r.x2, grid)}, {um(r.y2, grid)}) um"
+    rect = shape.rect
+    return (f"{shape.layer} at ({um(rect.x1, grid)}, {um(rect.y1, grid)}) "
+            f"to ({um(rect.x2, grid)}, {um(rect.y2, grid)}) um")
 
 
 class Conventions:
@@ -103,17 +104,17 @@ class Conventions:
     def __init__(self, template):
         self.template = template
         self.grid = template.grid
-        u = template.units
-        self.height = u("row.height")
-        self.site = u("site.width")
-        self.ground = u("rails.ground_y")
-        self.power = u("rails.power_y")
-        self.met1_half = u("rails.met1_width") // 2
-        self.li_half = u("rails.li1_width") // 2
-        self.n_band = (u("ndiff.bottom"), u("ndiff.bottom") + u("ndiff.max_finger"))
-        self.p_band = (u("pdiff.top") - u("pdiff.max_finger"), u("pdiff.top"))
-        self.nwell = (u("nwell.bottom"), u("nwell.top"), u("nwell.overhang"))
-        self.gate_length = u("devices.length")
+        units = template.units
+        self.height = units("row.height")
+        self.site = units("site.width")
+        self.ground = units("rails.ground_y")
+        self.power = units("rails.power_y")
+        self.met1_half = units("rails.met1_width") // 2
+        self.li_half = units("rails.li1_width") // 2
+        self.n_band = (units("ndiff.bottom"), units("ndiff.bottom") + units("ndiff.max_finger"))
+        self.p_band = (units("pdiff.top") - units("pdiff.max_finger"), units("pdiff.top"))
+        self.nwell = (units("nwell.bottom"), units("nwell.top"), units("nwell.overhang"))
+        self.gate_length = units("devices.length")
         self.types = {template["devices.nfet_type"]: template["devices.nfet"],
                       template["devices.pfet_type"]: template["devices.pfet"],
                       "scpmos": "sky130_fd_pr__pfet_01v8"}
@@ -163,20 +164,21 @@ def _hints(cell, width, grid):
     return hints
 
 
-def _template_shapes(shapes, width, c):
+def _template_shapes(shapes, width, conventions):
     """Mark the rails, rail contacts and the well that the template draws."""
     rails = []
-    for centre in (c.ground, c.power):
-        rails.append(("metal1", Rect(0, centre - c.met1_half, width, centre + c.met1_half)))
-        rails.append(("locali", Rect(0, centre - c.li_half, width, centre + c.li_half)))
-    rail_bands = {layer: [r for l, r in rails if l == layer] for layer in ("metal1", "locali")}
-    nwell_rect = Rect(-c.nwell[2], c.nwell[0], width + c.nwell[2], c.nwell[1])
+    for centre in (conventions.ground, conventions.power):
+        rails.append(("metal1", Rect(0, centre - conventions.met1_half, width, centre + conventions.met1_half)))
+        rails.append(("locali", Rect(0, centre - conventions.li_half, width, centre + conventions.li_half)))
+    rail_bands = {layer: [rect for kind, rect in rails if kind == layer] for layer in ("metal1", "locali")}
+    nwell_rect = Rect(-conventions.nwell[2], conventions.nwell[0],
+                      width + conventions.nwell[2], conventions.nwell[1])
     found_nwell = False
     out = []
     for shape in shapes:
         if shape.layer == "nwell":
             if shape.rect != nwell_rect:
-                _fail(shape, c.grid, "the N well must be the template's, full width with its overhang")
+                _fail(shape, conventions.grid, "the N well must be the template's, full width with its overhang")
             found_nwell = True
             out.append(Shape(shape.layer, shape.rect, template=True))
             continue
@@ -188,6 +190,7 @@ def _template_shapes(shapes, width, c):
         if not inside:
             out.append(shape)
             continue
+        # Rail and the pieces beyond
         out.append(Shape(shape.layer, shape.rect, template=True))
         for piece in geometry.strips([shape.rect], inside):
             out.append(Shape(shape.layer, piece))
@@ -196,21 +199,23 @@ def _template_shapes(shapes, width, c):
     return out
 
 
-def _check_layers(cell, c):
+def _check_layers(cell, conventions):
     # Magic stores tiles, which split a contact wherever a neighbour's edge
-    # crosses it; whole layers are joined again before anything is judged.
+    # crosses it, so we join whole layers again before judging anything.
     cell.layers = {layer: geometry.strips(rects) for layer, rects in cell.layers.items()}
     for layer, rects in cell.layers.items():
         if layer not in KNOWN:
-            r = rects[0]
+            first = rects[0]
             raise RecogniseError(
-                f"{layer} at ({um(r.x1, c.grid)}, {um(r.y1, c.grid)}) to ({um(r.x2, c.grid)}, {um(r.y2, c.grid)}) um: "
+                f"{layer} at ({um(first.x1, conventions.grid)}, {um(first.y1, conventions.grid)}) "
+                f"to ({um(first.x2, conventions.grid)}, {um(first.y2, conventions.grid)}) um: "
                 f"layer {layer} is outside the drawing conventions (no signal uses met2 or above, "
                 f"and only the template's device types are drawn)")
+    # Contacts as single squares
     for layer in CONTACTS:
         for rect in cell.layers.get(layer, []):
-            if rect.width != c.contact or rect.height != c.contact:
-                _fail(Shape(layer, rect), c.grid,
+            if rect.width != conventions.contact or rect.height != conventions.contact:
+                _fail(Shape(layer, rect), conventions.grid,
                       "contacts are single squares of licon.1 or rows of them, never merged slots")
 
 
@@ -219,19 +224,19 @@ def _connect(shapes):
     order = sorted(range(len(shapes)), key=lambda i: shapes[i].rect.x1)
     groups = [[kind for kind in CONDUCTORS if shape.layer in kind] for shape in shapes]
     for position, i in enumerate(order):
-        a = shapes[i]
+        current = shapes[i]
         for j in order[position + 1:]:
-            b = shapes[j]
-            if b.rect.x1 > a.rect.x2:
+            neighbour = shapes[j]
+            if neighbour.rect.x1 > current.rect.x2:
                 break
-            if not a.rect.touches(b.rect):
+            if not current.rect.touches(neighbour.rect):
                 continue
-            if any(b.layer in kind for kind in groups[i]):
+            if any(neighbour.layer in kind for kind in groups[i]):
                 joins.union(i, j)
     return joins
 
 
-def _name_nets(shapes, joins, labels, c):
+def _name_nets(shapes, joins, labels, conventions):
     names = {}
     for label in labels:
         kinds = LABEL_LAYERS.get(label.layer)
@@ -240,76 +245,89 @@ def _name_nets(shapes, joins, labels, c):
                                  f"label the met1 rails and wells")
         if label.layer in WELLS:
             continue
-        holders = [i for i, s in enumerate(shapes) if s.layer in kinds and s.rect.touches(label.rect)]
+        holders = [i for i, shape in enumerate(shapes) if shape.layer in kinds and shape.rect.touches(label.rect)]
         uncovered = geometry.strips([label.rect], [shapes[i].rect for i in holders]) if label.rect.width \
             and label.rect.height else []
         if not holders or uncovered:
-            r = label.rect
-            raise RecogniseError(f"label {label.text} at ({um(r.x1, c.grid)}, {um(r.y1, c.grid)}) um lies on no "
+            rect = label.rect
+            raise RecogniseError(f"label {label.text} at ({um(rect.x1, conventions.grid)}, "
+                                 f"{um(rect.y1, conventions.grid)}) um lies on no "
                                  f"{label.layer} shape, so it names no net")
         root = joins.find(holders[0])
         if names.get(root, label.text) != label.text:
             raise RecogniseError(f"labels {names[root]} and {label.text} name one net")
         names[root] = label.text
+    # Unlabelled nets, left to right
     unnamed = sorted({joins.find(i) for i in range(len(shapes))} - set(names),
                      key=lambda root: min((shapes[i].rect.x1, shapes[i].rect.y1)
                                           for i in range(len(shapes)) if joins.find(i) == root))
-    for k, root in enumerate(unnamed):
-        names[root] = f"net{k + 1}"
+    for number, root in enumerate(unnamed):
+        names[root] = f"net{number + 1}"
     for i, shape in enumerate(shapes):
         shape.net = names[joins.find(i)]
 
 
-def _chains(shapes, c):
+def _chains(shapes, conventions):
     """Fingers and the diffusion chains they sit in, left to right."""
-    active = [i for i, s in enumerate(shapes) if s.layer in N_DIFF | P_DIFF | GATES]
+    active = [i for i, shape in enumerate(shapes) if shape.layer in N_DIFF | P_DIFF | GATES]
     joins = geometry.Joins(len(shapes))
-    for a in active:
-        for b in active:
-            if a < b and shapes[a].rect.touches(shapes[b].rect):
-                joins.union(a, b)
+    for first in active:
+        for second in active:
+            if first < second and shapes[first].rect.touches(shapes[second].rect):
+                joins.union(first, second)
     chains = []
     for root, members in sorted(joins.groups().items()):
-        members = [m for m in members if m in active]
+        members = [member for member in members if member in active]
         if not members:
             continue
-        gates = sorted((shapes[m] for m in members if shapes[m].layer in GATES), key=lambda s: s.rect.x1)
-        diffs = [shapes[m] for m in members if shapes[m].layer not in GATES]
-        band = "n" if any(s.layer in N_DIFF | N_GATES for s in gates + diffs) else "p"
-        if any(s.layer in (P_DIFF | P_GATES if band == "n" else N_DIFF | N_GATES) for s in gates + diffs):
-            _fail(diffs[0], c.grid, "N and P diffusion touch")
-        low, high = c.n_band if band == "n" else c.p_band
+        gates = sorted((shapes[member] for member in members if shapes[member].layer in GATES),
+                       key=lambda shape: shape.rect.x1)
+        diffs = [shapes[member] for member in members if shapes[member].layer not in GATES]
+
+        # Band of the chain
+        band = "n" if any(shape.layer in N_DIFF | N_GATES for shape in gates + diffs) else "p"
+        if any(shape.layer in (P_DIFF | P_GATES if band == "n" else N_DIFF | N_GATES) for shape in gates + diffs):
+            _fail(diffs[0], conventions.grid, "N and P diffusion touch")
+        low, high = conventions.n_band if band == "n" else conventions.p_band
         for shape in gates + diffs:
             if shape.rect.y1 < low or shape.rect.y2 > high:
-                _fail(shape, c.grid, f"diffusion runs in the template's {band.upper()} band, "
-                                     f"from {um(low, c.grid)} to {um(high, c.grid)} um")
+                _fail(shape, conventions.grid, f"diffusion runs in the template's {band.upper()} band, "
+                                               f"from {um(low, conventions.grid)} to {um(high, conventions.grid)} um")
+
+        # One finger per gate
         fingers = []
         for gate in gates:
             for edge, side in ((gate.rect.x1, "left"), (gate.rect.x2, "right")):
-                beside = [d for d in diffs if (d.rect.x2 == edge if side == "left" else d.rect.x1 == edge)
-                          and d.rect.y1 < gate.rect.y2 and gate.rect.y1 < d.rect.y2]
+                beside = [diff for diff in diffs
+                          if (diff.rect.x2 == edge if side == "left" else diff.rect.x1 == edge)
+                          and diff.rect.y1 < gate.rect.y2 and gate.rect.y1 < diff.rect.y2]
                 if not beside:
-                    _fail(gate, c.grid, f"poly gates are vertical, with diffusion on the {side}")
-            if gate.rect.width != c.gate_length:
-                _fail(gate, c.grid, f"a gate is {um(c.gate_length, c.grid)} um long")
-            covered = sum(min(d.rect.y2, gate.rect.y2) - max(d.rect.y1, gate.rect.y1)
-                          for d in diffs if d.rect.x2 == gate.rect.x1 and d.rect.y1 < gate.rect.y2
-                          and gate.rect.y1 < d.rect.y2)
+                    _fail(gate, conventions.grid, f"poly gates are vertical, with diffusion on the {side}")
+            if gate.rect.width != conventions.gate_length:
+                _fail(gate, conventions.grid, f"a gate is {um(conventions.gate_length, conventions.grid)} um long")
+            covered = sum(min(diff.rect.y2, gate.rect.y2) - max(diff.rect.y1, gate.rect.y1)
+                          for diff in diffs if diff.rect.x2 == gate.rect.x1 and diff.rect.y1 < gate.rect.y2
+                          and gate.rect.y1 < diff.rect.y2)
             if covered != gate.rect.height:
-                _fail(gate, c.grid, "poly gates are vertical: diffusion must face the gate along its whole width")
-            left = {d.net for d in diffs if d.rect.x2 == gate.rect.x1 and d.rect.y1 < gate.rect.y2
-                    and gate.rect.y1 < d.rect.y2}
-            right = {d.net for d in diffs if d.rect.x1 == gate.rect.x2 and d.rect.y1 < gate.rect.y2
-                     and gate.rect.y1 < d.rect.y2}
+                _fail(gate, conventions.grid,
+                      "poly gates are vertical: diffusion must face the gate along its whole width")
+            left = {diff.net for diff in diffs if diff.rect.x2 == gate.rect.x1 and diff.rect.y1 < gate.rect.y2
+                    and gate.rect.y1 < diff.rect.y2}
+            right = {diff.net for diff in diffs if diff.rect.x1 == gate.rect.x2 and diff.rect.y1 < gate.rect.y2
+                     and gate.rect.y1 < diff.rect.y2}
             if len(left) != 1 or len(right) != 1:
-                _fail(gate, c.grid, "each side of a gate is one diffusion net")
+                _fail(gate, conventions.grid, "each side of a gate is one diffusion net")
             fingers.append(Finger(gate.rect, band, gate.layer, gate.net, left.pop(), right.pop()))
-        for a, b in zip(fingers, fingers[1:]):
-            if b.rect.x1 < a.rect.x2:
-                _fail(Shape(b.layer, b.rect), c.grid, "gates in a chain stand side by side, not over each other")
-            if a.right != b.left:
-                _fail(Shape(b.layer, b.rect), c.grid, "neighbouring gates share the diffusion between them")
-        terminals = [fingers[0].left] + [f.right for f in fingers] if fingers else []
+
+        # Neighbouring fingers
+        for finger, following in zip(fingers, fingers[1:]):
+            if following.rect.x1 < finger.rect.x2:
+                _fail(Shape(following.layer, following.rect), conventions.grid,
+                      "gates in a chain stand side by side, not over each other")
+            if finger.right != following.left:
+                _fail(Shape(following.layer, following.rect), conventions.grid,
+                      "neighbouring gates share the diffusion between them")
+        terminals = [fingers[0].left] + [finger.right for finger in fingers] if fingers else []
         if fingers:
             chains.append(Chain(band, fingers, terminals))
     chains.sort(key=lambda chain: (chain.band, chain.fingers[0].rect.x1))
@@ -333,37 +351,44 @@ def _merge(chains, types):
         if run:
             devices.append(run)
     out = []
-    for k, run in enumerate(devices):
+    for number, run in enumerate(devices):
         first = run[0]
-        out.append(Device(f"drawn{k + 1}", first.band, types[first.layer], first.gate, run,
+        out.append(Device(f"drawn{number + 1}", first.band, types[first.layer], first.gate, run,
                           (first.left, first.right)))
     return out
 
 
 def recognise(cell, name, template):
-    c = Conventions(template)
+    conventions = Conventions(template)
     cell = MagCell(cell.tech, cell.magscale, cell.timestamp, dict(cell.layers), list(cell.labels),
                    list(cell.properties))
-    _check_layers(cell, c)
-    width = _width_from(cell, c, name)
+
+    # Layers, outline and site
+    _check_layers(cell, conventions)
+    width = _width_from(cell, conventions, name)
     site = cell.property("LEFsite")
     if site != template["site.name"]:
         raise RecogniseError(f"LEFsite {site} is not the {template.name} site {template['site.name']}")
+
+    # Nets and devices
     shapes = [Shape(layer, rect) for layer, rects in cell.layers.items() for rect in rects]
-    shapes = _template_shapes(shapes, width, c)
+    shapes = _template_shapes(shapes, width, conventions)
     joins = _connect(shapes)
-    _name_nets(shapes, joins, cell.labels, c)
-    chains = _chains(shapes, c)
-    devices = _merge(chains, c.types)
-    middle = (c.n_band[1] + c.p_band[0]) // 2
+    _name_nets(shapes, joins, cell.labels, conventions)
+    chains = _chains(shapes, conventions)
+    devices = _merge(chains, conventions.types)
+
+    # Taps under their rails
+    middle = (conventions.n_band[1] + conventions.p_band[0]) // 2
     for shape in shapes:
         if shape.layer in ("psubdiff", "psubdiffcont") and shape.rect.y2 > middle:
-            _fail(shape, c.grid, "a substrate tap is a contact column under the ground rail")
+            _fail(shape, conventions.grid, "a substrate tap is a contact column under the ground rail")
     for shape in shapes:
         if shape.layer in ("nsubdiff", "nsubdiffcont") and shape.rect.y1 < middle:
-            _fail(shape, c.grid, "a well tap is a contact column under the power rail")
-    hints = _hints(cell, width, c.grid)
-    nets = sorted({s.net for s in shapes if s.net})
+            _fail(shape, conventions.grid, "a well tap is a contact column under the power rail")
+
+    hints = _hints(cell, width, conventions.grid)
+    nets = sorted({shape.net for shape in shapes if shape.net})
     return Recognised(name, width, shapes, devices, chains, list(cell.labels), hints,
                       list(cell.properties), nets)
 
@@ -388,8 +413,10 @@ def _graph(devices, ports):
 def match(recognised, subckt, grid):
     """Name every drawn device after the schematic instance it matches."""
     ports = set(subckt.ports)
-    drawn = [(d.model, d.width, d.fingers[0].rect.width, d.gate, d.nets) for d in recognised.devices]
-    schematic = [(i.model, i.width, i.length, i.gate, (i.drain, i.source)) for i in subckt.instances]
+    drawn = [(device.model, device.width, device.fingers[0].rect.width, device.gate, device.nets)
+             for device in recognised.devices]
+    schematic = [(instance.model, instance.width, instance.length, instance.gate, (instance.drain, instance.source))
+                 for instance in subckt.instances]
     left = _graph(drawn, ports)
     right = _graph(schematic, ports)
     matcher = nx.algorithms.isomorphism.GraphMatcher(
@@ -402,15 +429,16 @@ def match(recognised, subckt, grid):
         mapping = matcher.mapping
         for index, device in enumerate(recognised.devices):
             device.name = subckt.instances[mapping[("device", index)][1]].name
-        recognised.devices.sort(key=lambda d: (d.band, d.fingers[0].rect.x1))
+        recognised.devices.sort(key=lambda device: (device.band, device.fingers[0].rect.x1))
         return
-    # Name the first drawn device that has no counterpart of its kind
+
+    # First unmatched drawn device
     for index, device in enumerate(recognised.devices):
         model, width, length, gate, nets = drawn[index]
-        candidates = [i for i in subckt.instances if i.model == model and i.width == width
-                      and i.length == length
-                      and (gate not in ports or i.gate == gate)
-                      and all(n not in ports or n in (i.drain, i.source) for n in nets)]
+        candidates = [instance for instance in subckt.instances if instance.model == model
+                      and instance.width == width and instance.length == length
+                      and (gate not in ports or instance.gate == gate)
+                      and all(net not in ports or net in (instance.drain, instance.source) for net in nets)]
         if not candidates:
             break
     else:
@@ -419,9 +447,9 @@ def match(recognised, subckt, grid):
     if device is None:
         raise RecogniseError(f"{subckt.name}: the layout has no device but the schematic has "
                              f"{len(subckt.instances)}")
-    r = device.fingers[0].rect
+    rect = device.fingers[0].rect
     raise RecogniseError(
-        f"{recognised.cell}: the drawn {device.band.upper()} device at x = {um(r.x1, grid)} um "
+        f"{recognised.cell}: the drawn {device.band.upper()} device at x = {um(rect.x1, grid)} um "
         f"({device.model}, W {um(device.width, grid)} um in {len(device.fingers)} finger(s), gate {device.gate}, "
         f"nets {device.nets[0]} and {_other(device)}) matches no instance of {subckt.name}'s schematic")
 

@@ -17,7 +17,8 @@ BANDS = ("n", "p")
 # misses by more than this is wrong, not rounded.
 SLACK_UM = 1e-6
 
-# What the retargeter writes for each cell. Keys beyond these are allowed.
+# Fields of the retargeter's record of a cell. A record may hold keys
+# beyond these.
 BAND = {"width_um": "length", "fingers": "whole", "chains": "whole"}
 BREAK = {"band": "band", "device": "name", "reason": "name"}
 FOLD = {"device": "name", "band": "band", "width_um": "length", "drawn_fingers": "count",
@@ -36,11 +37,13 @@ RECORD = {
     "solver": {"status": "name", "conflicts": "whole"},
     "magic_drc_errors": "whole",
 }
+# Times file of make retarget-times
 TIMED_FAULT = {"name": "name", "patch": "name", "build": "name", "seconds": "length"}
 TIMES_RECORD = {"generator": "name", "commit": "name", "dirty": "flag", "cores": "count",
                 "cpu": "name", "memory_gib": "length", "jobs": "count", "cells": "seconds",
                 "faults": [TIMED_FAULT]}
 
+# Width table and pending rows
 TABLE_HEADER = ("| cell | source | sites | bound | over | breaks | folds | area (um2) "
                 "| kit cell | kit sites | kit area (um2) |")
 PENDING_KEY = "stiltra:width:"
@@ -163,8 +166,8 @@ def _load_json(path, what):
         raise WidthsError(f"{path}: not readable as JSON ({error})") from None
 
 
-def _same(a, b):
-    return abs(a - b) <= SLACK_UM
+def _same(first, second):
+    return abs(first - second) <= SLACK_UM
 
 
 def _sites_of(width_um, site_um):
@@ -221,6 +224,7 @@ def read(config, template_path, folder, kit_lef):
     site_um, row_um = target["site.width"], target["row.height"]
     kit_site_um, kit_row_um = source_template["site.width"], source_template["row.height"]
 
+    # No stale records
     folder = Path(folder)
     if not folder.is_dir():
         raise WidthsError(f"{folder}: no such folder of retarget records")
@@ -302,7 +306,7 @@ def describe(commit, dirty):
     return f"commit {commit}" + (" with changes to tracked files" if dirty else "")
 
 
-# Report
+# Width report
 def over_bound(cells):
     """(cell, sites over, bound) of every cell above its bound, most over first."""
     over = [(cell.name, cell.over, cell.bound) for cell in cells if cell.over > 0]
@@ -377,7 +381,7 @@ def report(widths, times, run, sources):
     return "\n".join(lines) + "\n"
 
 
-# The committed report and the pending list
+# Committed report and pending list
 def read_report(path):
     """{cell: (sites, bound)} from the table of a widths report."""
     path = Path(path)
@@ -388,7 +392,7 @@ def read_report(path):
     if TABLE_HEADER not in lines:
         raise WidthsError(f"{path}: no table headed {TABLE_HEADER!r}")
     start = lines.index(TABLE_HEADER) + 2
-    # Retarget records
+    # Table rows
     found = {}
     for number, line in enumerate(lines[start:], start + 1):
         if not line.strip():

@@ -85,12 +85,16 @@ def read_lef(path):
     for number, words in statements(text, path):
         where = f"{path}:{number}"
         keyword = words[0]
+
+        # Between macros
         if macro is None:
             if keyword == "MACRO":
                 if len(words) != 2:
                     raise LefError(f"{where}: MACRO needs one name")
                 macro = Macro(words[1])
             continue
+
+        # Ends of sections
         if keyword == "END":
             name = words[1] if len(words) > 1 else None
             if section == "PORT":
@@ -110,6 +114,8 @@ def read_lef(path):
                 macros[macro.name] = macro
                 macro = None
             continue
+
+        # Macro statements
         if section is None:
             if keyword == "PIN":
                 pin = Pin(words[1])
@@ -124,6 +130,8 @@ def read_lef(path):
                     raise LefError(f"{where}: SIZE is not 'SIZE W BY H'")
                 macro.width, macro.height = to_nm(words[1], where), to_nm(words[3], where)
             continue
+
+        # Pin statements
         if section == "PIN":
             if keyword == "USE":
                 pin.use = words[1]
@@ -133,7 +141,8 @@ def read_lef(path):
                 section = "PORT"
                 shapes = pin.shapes
             continue
-        # PORT and OBS hold layers and their rectangles
+
+        # PORT and OBS shapes
         if keyword == "LAYER":
             layer = words[1]
             shapes.setdefault(layer, [])
