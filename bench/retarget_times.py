@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # for the package.
 sys.path.insert(0, str(ROOT))
 
-from stiltra import library
+from stiltra import library  # noqa: E402
 from stiltra.retarget import widths  # noqa: E402
 
 GENERATOR = "bench/retarget_times.py (make retarget-times)"

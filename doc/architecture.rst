@@ -122,8 +122,9 @@ retarget step needs OR-Tools, so it runs in the project's environment,
      - job
    * - stiltra/__main__.py
      - The command line: template-tcl, site-lef, tracks, verilog, cells,
-       retarget-sources, retarget, widths, block, block-figures and
-       pin-access. Each reports a refusal on stderr and exits 1.
+       nearest, retarget-sources, retarget, widths, block, block-figures
+       and pin-access. Each reports a refusal on stderr and exits 1, and
+       ``--help`` shows every default.
    * - stiltra/template.py
      - Load a template and rules/sky130.toml, refuse a missing key, a value
        off the grid or numbers that break a rule against each other, write
@@ -131,7 +132,9 @@ retarget step needs OR-Tools, so it runs in the project's environment,
        retarget table.
    * - stiltra/library.py
      - Read a template's cell list from its sign-off configuration, and
-       refuse a name of another template or a name listed twice.
+       refuse a name of another template or a name listed twice. Pair the
+       sc16 list with the retarget table, and find the nearest listed or
+       drawn name for a typo.
    * - stiltra/netlist.py
      - Read a schematic netlist's .subckt: its port order, and its MOS
        instances with widths and lengths on the grid. The retargeter and
@@ -202,8 +205,9 @@ relations.
 templates/sc16.toml also holds the retarget table, ``[retarget.cells]``. It
 names, for each sc16 cell, the sc8 cell that it is made from and the kit's
 cell that doc/results/widths.md sets beside it. The Makefile reads the table
-to find each retarget step's source, and the retargeter reads it to name the
-target of a source.
+to find each retarget step's source, and stops with both names when the
+table and the cell list of signoff/sc16.toml differ. The retargeter reads it
+to name the target of a source.
 
 .. list-table::
    :header-rows: 1

@@ -145,7 +145,7 @@ def plan(config):
         cells = " and ".join(unplaced) if len(unplaced) < 3 else ", ".join(unplaced[:-1]) + " and " + unplaced[-1]
         verb = "has" if len(unplaced) == 1 else "have"
         raise BlockError(f"{path}: the row cell{'s' * (len(unplaced) > 1)} {cells} {verb} no place in the block; "
-                         "give each a place in stiltra/block.py or take it off the list (design review R6)")
+                         "give each a place in stiltra/blocks/block.py or take it off the list (design review R6)")
 
     # Adders, half adder and tie
     wanted = f"stiltra_{result.template}__"

@@ -36,7 +36,7 @@ def _rcfile():
     return path
 
 
-def run(script, folder, timeout_lines=None):
+def run(script, folder):
     """Magic in batch on one script, in its own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -18,7 +18,7 @@ Each cell comes with a LEF abstract and a Verilog model. Both are committed, and
 
 There is no Liberty yet, so the cells have no timing or power views and the models carry no delays. Datasheets wait for Liberty and the topology study. signoff/pending lists both (sc8:liberty, sc16:liberty, stiltra:characterisation, stiltra:datasheets).
 
-A flow needs two folders in the environment. PDK_ROOT holds sky130A, and FLOW_HOME is OpenROAD-flow-scripts' flow folder, whose platforms/sky130hd gives the tech LEF, the kit's cell LEF, the tracks and the power grid. The sign-off also compares our signoff/sc8.limits.toml and signoff/sc16.limits.toml with the locked copies in ../shared/lock/signoff/, so that folder has to sit beside the checkout.
+A flow needs two folders in the environment. PDK_ROOT holds sky130A, and make stops when it is unset or empty, and FLOW_HOME is OpenROAD-flow-scripts' flow folder, whose platforms/sky130hd gives the tech LEF, the kit's cell LEF, the tracks and the power grid. The sign-off also compares our signoff/sc8.limits.toml and signoff/sc16.limits.toml with the locked copies in ../shared/lock/signoff/, so that folder has to sit beside the checkout.
 
 flow/sc8/block.tcl is our worked example of placing the cells in OpenROAD. It floorplans the unithd rows, places taps and the power grid, places and fills the rows with the kit's fill cells, and routes. It reads every file from the environment and stops when one of these is unset or empty. `make block-sc8` sets them as below and runs it on the sc8 block.
 
@@ -98,7 +98,7 @@ cells/sc8/stiltra_sc8__fill_1.tcl draws a one-site filler of rails alone, the so
 
 ## Adding a cell
 
-Each template's cells are listed once, in `[library] cells` of its sign-off configuration (signoff/sc8.toml for sc8). Make, the tests and the Verilog writer all read that list, so a cell that is not on it is not built, and a drawing or schematic that a listed cell lacks stops `make` with the name of the missing file.
+Each template's cells are listed once, in `[library] cells` of its sign-off configuration (signoff/sc8.toml for sc8). Make, the tests and the Verilog writer all read that list, so a cell that is not on it is not built, and a drawing or schematic that a listed cell lacks stops `make` with the name of the missing file. When a listed or drawn cell has a name close to it, the message names that cell too, in case the list has a typo.
 
 To add an sc8 cell, say stiltra_sc8__nand2_1:
 
@@ -114,7 +114,7 @@ The sc8 block must find every listed cell a place (design review R6). A cell of 
 An sc16 cell is retargeted from a drawn sc8 cell, its source. To add one, say stiltra_sc16__nand2_2 from stiltra_sc8__nand2_1:
 
 1. Put its name on the list in signoff/sc16.toml.
-2. Give it a row in `[retarget.cells]` of templates/sc16.toml with its source and the kit's cell that doc/results/widths.md sets beside it, here sky130_fd_sc_hd__nand2_2. The list and the table name the same cells.
+2. Give it a row in `[retarget.cells]` of templates/sc16.toml with its source and the kit's cell that doc/results/widths.md sets beside it, here sky130_fd_sc_hd__nand2_2. The list and the table must name the same cells, and `make` stops with both names when they don't.
 3. Draw its schematic and symbol, schematics/sc16/stiltra_sc16__nand2_2.sch and .sym, with every device under the name of its source's instance, at the width that the new drive needs. The retargeter takes each device's target width from that instance.
 4. Give its output functions in cells/sc16/functions.toml, as for sc8.
 5. State its device count in DEVICES in tests/test_schematics.py, which checks the cells of both lists.
