@@ -166,10 +166,11 @@ run. All four cases hold for the plan as written.
        restoring inverters beside the 20-device circuit (doc/cells.rst).
        fa14 is not drawn yet, so the rule stands in its pending row.
      - ``make chain-fatg`` runs eight extracted fatg_1 carry stages in
-       series at tt, 27 C, 1.80 V (doc/results/chain.md). The chain takes
-       2108.5 ps rising and 1848.1 ps falling against 2108.0 and 1847.8 ps
-       for eight stages timed alone, a ratio of 1.00 on both edges, so the
-       restoring stage works. On the same bench a stand-in of the
+       series at tt, 27 C, 1.80 V (doc/results/chain.md). With fatg_1 as
+       drawn since commit 11bf28e the chain takes 2166.0 ps rising and
+       1894.6 ps falling against 2165.4 and 1894.4 ps for eight stages
+       timed alone, a ratio of 1.00 on both edges, so the restoring stage
+       works. On the same bench a stand-in of the
        unrestored 20-device circuit gives 3.04 and 2.24
        (``python3 bench/carry_chain.py --netlist
        tests/cases/chain/tg_plain.spice --cell chain_tg_plain
