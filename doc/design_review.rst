@@ -167,7 +167,8 @@ run. All four cases hold for the plan as written.
        fa14 is not drawn yet, so the rule stands in its pending row.
      - ``make chain-fatg`` runs eight extracted fatg_1 carry stages in
        series at tt, 27 C, 1.80 V (doc/results/chain.md). With fatg_1 as
-       drawn since commit 11bf28e the chain takes 2166.0 ps rising and
+       drawn at commit 11bf28e, whose layout has not changed since, the
+       chain takes 2166.0 ps rising and
        1894.6 ps falling against 2165.4 and 1894.4 ps for eight stages
        timed alone, a ratio of 1.00 on both edges, so the restoring stage
        works. On the same bench a stand-in of the
