@@ -168,16 +168,14 @@ run. All four cases hold for the plan as written.
      - ``make chain-fatg`` runs eight extracted fatg_1 carry stages in
        series at tt, 27 C, 1.80 V (doc/results/chain.md). With fatg_1 as
        drawn at commit 11bf28e, whose layout has not changed since, the
-       chain takes 2166.0 ps rising and
-       1894.6 ps falling against 2165.4 and 1894.4 ps for eight stages
-       timed alone, a ratio of 1.00 on both edges, so the restoring stage
-       works. On the same bench a stand-in of the
-       unrestored 20-device circuit gives 3.04 and 2.24
+       chain takes 2166.0 ps rising and 1894.6 ps falling against 2165.4
+       and 1894.4 ps for eight stages timed alone, a ratio of 1.00 on both
+       edges, so the restoring stage works. On the same bench a stand-in
+       of the unrestored 20-device circuit gives 3.04 and 2.24
        (``python3 bench/carry_chain.py --netlist
        tests/cases/chain/tg_plain.spice --cell chain_tg_plain
        --half-period-ns 10``, and tests/test_chain_bench.py holds it above
-       1.5). The check of one
-       extracted 8-bit carry path against OpenSTA
+       1.5). The check of one extracted 8-bit carry path against OpenSTA
        (stiltra:study:chained_pass) waits for Liberty and the blocks.
    * - 2
      - The fa28 schematic is slowest at ss and -40 C at both supplies. Its
