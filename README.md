@@ -18,7 +18,7 @@ Each cell comes with a LEF abstract and a Verilog model. Both are committed, and
 
 There is no Liberty yet, so the cells have no timing or power views and the models carry no delays. Datasheets wait for Liberty and the topology study. signoff/pending lists both (sc8:liberty, sc16:liberty, stiltra:characterisation, stiltra:datasheets).
 
-A flow needs two folders in the environment. PDK_ROOT holds sky130A, and make stops when it is unset or empty, and FLOW_HOME is OpenROAD-flow-scripts' flow folder, whose platforms/sky130hd gives the tech LEF, the kit's cell LEF, the tracks and the power grid. The sign-off also compares our signoff/sc8.limits.toml and signoff/sc16.limits.toml with the locked copies in ../shared/lock/signoff/, so that folder has to sit beside the checkout.
+A flow needs two folders in the environment. PDK_ROOT holds sky130A, and FLOW_HOME is OpenROAD-flow-scripts' flow folder, whose platforms/sky130hd gives the tech LEF, the kit's cell LEF, the tracks and the power grid. `make` stops when PDK_ROOT is unset or empty. The sign-off also compares our signoff/sc8.limits.toml and signoff/sc16.limits.toml with the locked copies in ../shared/lock/signoff/, so that folder has to sit beside the checkout.
 
 flow/sc8/block.tcl is our worked example of placing the cells in OpenROAD. It floorplans the unithd rows, places taps and the power grid, places and fills the rows with the kit's fill cells, and routes. It reads every file from the environment and stops when one of these is unset or empty. `make block-sc8` sets them as below and runs it on the sc8 block.
 
