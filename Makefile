@@ -182,8 +182,8 @@ $(BLOCK_sc8)/figures.json: $(BLOCK_sc8)/final.def $(BLOCK_sc8)/flow.log $(HD_TEC
 # Each stops the build with the file it missed and what to do, instead of
 # Make's bare "No rule to make target". A missing cell file names the nearest
 # listed or present cell of its template too, for a typo in the list.
-nearest_cell = $(shell python3 -m stiltra nearest $(1) $(filter-out $(1),$(2)))
-typo_hint = $(foreach near,$(call nearest_cell,$(1),$(2)),. If the name is a typo, the nearest $(strip $(3)) is $(near).)
+sentence = $(if $(1),. $(1))
+typo_hint = $(call sentence,$(shell python3 -m stiltra typo-hint $(1) $(2) --kind "$(strip $(3))"))
 schematic_hint = $(call typo_hint,$(*F),$(CELLS_$(*D)) $(basename $(notdir $(wildcard schematics/$(*D)/*.sch))),\
 	listed cell or schematic)
 drawing_hint = $(call typo_hint,$(*F),$(CELLS_$(*D)) $(basename $(notdir $(wildcard cells/$(*D)/*.tcl))),\

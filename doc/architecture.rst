@@ -122,7 +122,7 @@ retarget step needs OR-Tools, so it runs in the project's environment,
      - job
    * - stiltra/__main__.py
      - The command line: template-tcl, site-lef, tracks, verilog, cells,
-       nearest, retarget-sources, retarget, widths, block, block-figures
+       typo-hint, retarget-sources, retarget, widths, block, block-figures
        and pin-access. Each reports a refusal on stderr and exits 1, and
        ``--help`` shows every default.
    * - stiltra/template.py

@@ -58,9 +58,10 @@ def parser():
     model.add_argument("-o", "--out", required=True)
     listing = command("cells", "print a template's cell list, one a line")
     listing.add_argument("config")
-    near = command("nearest", "print the candidate most like a cell name, or nothing")
+    near = command("typo-hint", "name the candidate most like a cell name, or print nothing")
     near.add_argument("cell")
     near.add_argument("candidates", nargs="*")
+    near.add_argument("--kind", default="cell", help="what the candidates are, in the sentence")
 
     # Blocks
     access = command("pin-access", "count the on-track via sites of every signal pin")
@@ -154,10 +155,10 @@ def main(argv=None):
             return fail(error)
         print("\n".join(names))
 
-    if args.command == "nearest":
-        found = library.nearest(args.cell, args.candidates)
-        if found:
-            print(found)
+    if args.command == "typo-hint":
+        hint = library.typo_hint(args.cell, args.candidates, args.kind)
+        if hint:
+            print(hint)
 
     if args.command == "block":
         try:

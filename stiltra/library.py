@@ -57,7 +57,7 @@ def nearest(name, candidates):
 
 def typo_hint(name, candidates, kind):
     near = nearest(name, candidates)
-    return f" If the name is a typo, the nearest {kind} is {near}." if near else ""
+    return f"If the name is a typo, the nearest {kind} is {near}." if near else ""
 
 
 def retarget_sources(config, target):
@@ -68,12 +68,12 @@ def retarget_sources(config, target):
     problems = []
     for cell in listed:
         if cell not in rows:
-            problems.append(f"{cell} is on the cell list of {config} but has no row in {table}."
+            problems.append(f"{cell} is on the cell list of {config} but has no row in {table}. "
                             + typo_hint(cell, rows, "row"))
     for cell in rows:
         if cell not in listed:
-            problems.append(f"{cell} has a row in {table} but is not on the cell list of {config}."
+            problems.append(f"{cell} has a row in {table} but is not on the cell list of {config}. "
                             + typo_hint(cell, listed, "listed cell"))
     if problems:
-        raise LibraryError("\n".join(problems))
+        raise LibraryError("\n".join(problem.rstrip() for problem in problems))
     return {cell: rows[cell]["source"] for cell in listed}

@@ -83,12 +83,12 @@ def test_nearest(name, candidates, found):
     assert nearest(name, candidates) == found
 
 
-def test_nearest_command():
-    run = subprocess.run([sys.executable, "-m", "stiltra", "nearest", "stiltra_sc8__ivn_2", "stiltra_sc8__inv_2",
-                          "stiltra_sc8__buf_2"], cwd=ROOT, capture_output=True, text=True)
+def test_typo_hint_command():
+    run = subprocess.run([sys.executable, "-m", "stiltra", "typo-hint", "stiltra_sc8__ivn_2", "stiltra_sc8__inv_2",
+                          "stiltra_sc8__buf_2", "--kind", "drawn cell"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert run.stdout == "stiltra_sc8__inv_2\n"
-    alone = subprocess.run([sys.executable, "-m", "stiltra", "nearest", "stiltra_sc8__mux4_1"], cwd=ROOT,
+    assert run.stdout == "If the name is a typo, the nearest drawn cell is stiltra_sc8__inv_2.\n"
+    alone = subprocess.run([sys.executable, "-m", "stiltra", "typo-hint", "stiltra_sc8__mux4_1"], cwd=ROOT,
                            capture_output=True, text=True)
     assert alone.returncode == 0 and alone.stdout == ""
 
