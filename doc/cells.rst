@@ -191,6 +191,10 @@ one transmission gate away from an inverter's output, and x drives only
 gates (the xn inverter and the select inputs of the SUM and COUT gates). Every
 nfet is 0.42 um and every pfet_01v8_hvt 0.63 um wide, at L = 0.15.
 
+COUT is not free of hazards. On a single-input change of A or B that leaves
+COUT unchanged, it glitches far past the library's 10% goal, because the
+select x settles after ab (design review R17).
+
 The twelve gate columns, left to right, with the diffusion nets on either side
 of each device:
 
@@ -629,9 +633,15 @@ device holds. HI's only DC paths are the pfet's channel to VPWR and its
 drain junction to the n-well, so at DC HI is at VPWR, the nfet is on and LO
 is at VGND. In the other state, HI low and LO high, both devices are off and
 nothing holds it: the pfet's leakage and junction pull HI up, and the nfet's
-pull LO down. At power-up both nodes start low, so the pfet conducts from the start
-and HI follows VPWR. The sign-off's logic check finds HI high and LO low at
-each corner of signoff/sc8.toml.
+pull LO down. At 1.80 V both nodes start low at power-up, so the pfet conducts
+from the start and HI follows VPWR. At 1.20 V this fails. The rising supply
+carries LO up through the gate capacitance of the pfet and of the loads, so
+the pfet starts below its threshold. HI then lags VPWR, and when cold, HI and
+LO can both sit near mid-supply well after the supply is up, until the pair
+settles. Logic that a tie cell feeds must stay in reset until then.
+stiltra_sc16__tie_2 behaves the same way. The sign-off's logic check finds
+HI high and LO low at each corner of signoff/sc8.toml, and those corners are
+all at 1.80 V, so it says nothing about power-up at 1.20 V.
 
 The devices sit on one gate column, split in the gap. The N gate ends in a
 contact on a low row at the left and the P gate in one on a high row at the

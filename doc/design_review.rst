@@ -344,8 +344,10 @@ column is ours.
        hazard is a reported figure with a goal of 10% of VDD, and an adder
        over it is a listed miss with its figure.
      - Not covered yet: the hazard bench is not written
-       (stiltra:bench:hazard), and fatg_1 is not resized yet. fa14 meets
-       the same race when it is drawn (stiltra:cell:stiltra_sc8__fa14_1).
+       (stiltra:bench:hazard), and fatg_1 as drawn fails the goal, because
+       COUT glitches far past 10% of VDD on a single-input change while it
+       should hold. fa14 meets the same race when it is drawn
+       (stiltra:cell:stiltra_sc8__fa14_1).
    * - R18
      - The work on the sc16 adders writes fatg_2's schematic as today's
        fatg_1 at twice the widths, while the fatg rework redesigns fatg_1.
